@@ -1,0 +1,68 @@
+# nikta pixel
+
+CONFIG := signoff/pixel.toml
+CORNERS := tt ss ff
+SIGNOFF := signoff
+PYTHON ?= python3
+TRANSISTOR_BENCHES := threshold latency latency_dim ripple noise power function_typical function \
+	photoreceptor_step differencer_step startup
+
+export TMPDIR := /tmp
+
+.PHONY: all logic test signoff step corners mismatch ripple noise \
+	layout extract model scurve budget datasheet check-corner
+
+all: logic
+
+# readout logic for the ngspice benches
+logic: build/logic/event_readout_cosim.vvp
+
+build/logic/event_readout_cosim.vvp: logic/event_readout.sv logic/event_readout_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s event_readout_cosim logic/event_readout_cosim.sv logic/event_readout.sv
+
+test: logic
+	$(PYTHON) -m pytest -q tests
+
+signoff: logic
+	$(SIGNOFF) run $(CONFIG)
+
+# design-time runs, one bench through the sign-off command
+check-corner:
+	@test -n "$(CORNER)" || { echo "CORNER is not set: give one of $(CORNERS)" >&2; exit 2; }
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "CORNER=$(CORNER) is not a corner of this design: give one of $(CORNERS)" >&2; exit 2;; esac
+
+step: check-corner logic
+	@test -n "$(IPH0)" || { echo "IPH0 is not set: give the photocurrent before the step, for example IPH0=1n" >&2; exit 2; }
+	@test -n "$(IPH1)" || { echo "IPH1 is not set: give the photocurrent after the step, for example IPH1=2n" >&2; exit 2; }
+	@mkdir -p build
+	@$(SIGNOFF) sim $(CONFIG) latency --corner $(CORNER) --at iph0=$(IPH0) --at iph1=$(IPH1) --at t_judge=1015u \
+	  > build/step.log 2>&1; status=$$?; \
+	  on=$$(grep -oE 'on_us=[^ ,]+' build/step.log | head -1 | cut -d= -f2); \
+	  off=$$(grep -oE 'off_us=[^ ,]+' build/step.log | head -1 | cut -d= -f2); \
+	  if [ -n "$$on" ]; then echo "$(CORNER), $(IPH0) to $(IPH1): ON request $$on us after the step (transistors)"; fi; \
+	  if [ -n "$$off" ]; then echo "$(CORNER), $(IPH0) to $(IPH1): OFF request $$off us after the step (transistors)"; fi; \
+	  if [ -z "$$on$$off" ]; then cat build/step.log >&2; echo "make step: no event time was printed" >&2; exit 1; fi
+
+corners: logic
+	$(SIGNOFF) sim $(CONFIG) $(TRANSISTOR_BENCHES) --corner tt,ss,ff --samples 0
+
+SEED ?=
+mismatch: logic
+	@test -n "$(SEED)" || { echo "SEED is not set: give a seed for the mismatch draw, for example SEED=7" >&2; exit 2; }
+	$(SIGNOFF) sim $(CONFIG) threshold --corner tt,ss,ff --samples 30 --seed $(SEED)
+
+ripple: check-corner
+	$(SIGNOFF) sim $(CONFIG) ripple --corner $(CORNER)
+
+noise:
+	$(SIGNOFF) sim $(CONFIG) noise --corner tt,ss,ff
+
+# parts that come later
+layout extract:
+	@echo "make $@: the pixel's layout (layout/pixel.tcl) is not built yet" >&2; exit 1
+model scurve:
+	@echo "make $@: the behavioural model (model/) is not built yet" >&2; exit 1
+budget datasheet:
+	@echo "make $@: the error budget and datasheet are not built yet" >&2; exit 1
