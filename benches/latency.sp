@@ -24,7 +24,8 @@ xdut pd req_on req_off ack pr_bias sf_bias diff_bias on_bias off_bias vdd 0 pixe
 .control
 op
 let stop = v(judge)
-tran 20n $&stop 0 200n
+set stop_time = "$&stop"
+tran 20n $stop_time 0 200n
 meas tran supply avg v(vdd) from=0 to=5u
 let middle = supply / 2
 meas tran early_on max v(req_on) from=6u to=15u
@@ -33,8 +34,8 @@ if early_on gt middle or early_off gt middle
   echo "Error: a request rose before the step"
 end
 
-meas tran peak_on max v(req_on) from=15u to=$&stop
-meas tran peak_off max v(req_off) from=15u to=$&stop
+meas tran peak_on max v(req_on) from=15u to=$stop_time
+meas tran peak_off max v(req_off) from=15u to=$stop_time
 if peak_on lt middle and peak_off lt middle
   echo "Error: no request within the window"
 end

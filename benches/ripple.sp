@@ -21,13 +21,24 @@ creq_off req_off 0 50f
 xdut pd req_on req_off ack pr_bias sf_bias diff_bias on_bias off_bias vdd 0 pixel
 
 .control
+* results live in the constant plot, made before the first analysis
+let vfe_v = 0
+let vsf_v = 0
+let threshold_mv = 0
+let trip_on = 0
+let trip_off = 0
+let trip = 0
+let low = 0
+let high = 0
+let middle = 0
+let step = 0
+let trials = 0
+let half = 0
 op
 let vfe_v = v(xdut.vfe)
 let vsf_v = v(xdut.vsf)
 
 * threshold at vdiff of this corner, by its own search at 100 pA without ripple
-let trip_on = 0
-let trip_off = 0
 foreach polarity 1 -1
   let low = 0
   let high = 0.64

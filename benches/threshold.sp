@@ -20,7 +20,10 @@ creq_off req_off 0 50f
 xdut pd req_on req_off ack pr_bias sf_bias diff_bias on_bias off_bias vdd 0 pixel
 
 .control
-set wr_singlescale
+* results live in the constant plot, made before the first transient
+let on_pct = 0
+let off_pct = 0
+let percent = 0
 let reset_low = 1e3
 let reset_high = -1e3
 let early = 0
