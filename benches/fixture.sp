@@ -7,7 +7,7 @@
 * with one pixel pitch of column wire
 .subckt column pr_bias sf_bias diff_bias on_bias off_bias vss
 ipr vss pr_bias {i_pr}
-xnpr pr_bias pr_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnpr pr_bias pr_bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 cpr pr_bias vss 5f
 isf vss sf_bias {i_sf}
 xnsf sf_bias sf_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
