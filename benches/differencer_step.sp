@@ -1,0 +1,85 @@
+differencer step, overshoot for a small input step
+
+.param vstep=-2m
+.param idiff=5n ion=1.69n ioff=9.5n
+.param vsf_rest=0.7
+
+.include ../cells/differencer.sp
+.include ../cells/comparators.sp
+.include ../cells/latch.sp
+
+vsupply vdd 0 {vdd}
+
+* bias pins
+iset_diff vdd diff_bias {idiff}
+xref_diff diff_bias diff_bias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwire_diff diff_bias 0 5f
+iset_on vdd on_bias {ion}
+xref_on on_bias on_bias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwire_on on_bias 0 5f
+iset_off vdd off_bias {ioff}
+xref_off off_bias off_bias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwire_off off_bias 0 5f
+
+* follower stand-in, about its output resistance
+vsource source 0 pwl(0 {vsf_rest} 60u {vsf_rest} 60.1u {vsf_rest+vstep})
+rsource source vsf 1meg
+
+* acknowledge from the column, released at 15 us
+vack ack_source 0 pwl(0 {vdd} 15u {vdd} 15.0002u 0)
+rack ack_source ack 1k
+cack ack 0 50f
+
+xdiff vsf vdiff reset reset_b diff_bias vdd 0 differencer
+xcomp vdiff on off on_bias off_bias vdd 0 comparators
+xlatch on off ack req_on req_off reset reset_b vdd 0 latch
+creq_on req_on 0 50f
+creq_off req_off 0 50f
+
+* trapezoidal integration rings on the latch outputs here
+.options method=gear
+
+.control
+save v(vdiff) v(vsf) v(req_on) v(req_off) v(vdd)
+tran 50n 180u
+
+meas tran supply avg v(vdd) from=0 to=10u
+meas tran level_before avg v(vdiff) from=55u to=59.9u
+meas tran level_late avg v(vdiff) from=150u to=160u
+meas tran level_final avg v(vdiff) from=170u to=180u
+meas tran input_before avg v(vsf) from=55u to=59.9u
+meas tran input_final avg v(vsf) from=170u to=180u
+meas tran level_peak max v(vdiff) from=60u to=180u
+meas tran request_peak max v(req_on) from=16u to=180u
+meas tran request_off_peak max v(req_off) from=16u to=180u
+
+* refuse a run that fired, did not move or did not settle
+let swing = level_final - level_before
+let input_step = input_before - input_final
+let expected = 20 * input_step
+if request_peak > supply / 2
+  echo error: the on comparator fired, so the differencer was reset
+  quit 1
+end
+if request_off_peak > supply / 2
+  echo error: the off comparator fired, so the differencer was reset
+  quit 1
+end
+if input_step < 1m
+  echo error: vsf did not step
+  quit 1
+end
+if swing < 0.5 * expected
+  echo error: vdiff did not follow the step
+  quit 1
+end
+if abs(level_final - level_late) > 0.05 * swing
+  echo error: vdiff did not settle
+  quit 1
+end
+
+let overshoot_pct = 100 * (level_peak - level_final) / swing
+let gain = swing / input_step
+print gain overshoot_pct
+.endc
+.end
