@@ -49,7 +49,6 @@ ccheck_req_on check_req_on 0 50f
 ccheck_req_off check_req_off 0 50f
 
 * trapezoidal integration rings on the latch outputs here
-.options method=gear
 
 .control
 save v(vdiff) v(vsf) v(on) v(off) v(req_on) v(req_off) v(vdd) v(check_req_on) v(check_req_off) v(check_reset)

@@ -37,7 +37,6 @@ creq_on req_on 0 50f
 creq_off req_off 0 50f
 
 * trapezoidal integration rings on the latch outputs here
-.options method=gear
 
 .control
 save v(vdiff) v(vsf) v(req_on) v(req_off) v(vdd)

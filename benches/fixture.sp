@@ -1,7 +1,7 @@
 * column bias and photodiode of the benches
 
 * bias currents of one column
-.param i_pr=7.5n i_sf=10n i_diff=5n i_on=1n i_off=10n
+.param i_pr=7.5n i_sf=10n i_diff=5n i_on=1.69n i_off=9.5n
 
 * each bias is a diode-connected copy of its pixel sink carrying the set current,
 * with one pixel pitch of column wire

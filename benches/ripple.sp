@@ -55,17 +55,15 @@ foreach polarity 1 -1
     let half = supply / 2
     meas tran rest avg v(xdut.vdiff) from=13u to=15u
     if $polarity gt 0
-      meas tran peak max v(xdut.on) from=15u to=115u
+      meas tran peak max v(req_on) from=15u to=115u
+      meas tran level min v(xdut.vdiff) from=15u to=115u
     else
-      meas tran peak max v(xdut.off) from=15u to=115u
+      meas tran peak max v(req_off) from=15u to=115u
+      meas tran level max v(xdut.vdiff) from=15u to=115u
     end
+
+    * vdiff's extreme before the latch resets it is the trip level, for the smallest step that fires
     if peak gt half
-      if $polarity gt 0
-        meas tran crossing when v(xdut.on)=$&half rise=1 from=15u
-      else
-        meas tran crossing when v(xdut.off)=$&half rise=1 from=15u
-      end
-      meas tran level find v(xdut.vdiff) at=$&crossing
       let trip = abs(level - rest)
       let high = middle
     else
