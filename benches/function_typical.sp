@@ -47,8 +47,10 @@ compose expect_off values 0 0 0 0 1 0 0 0 1 0 0 0 0 1 0 0
 compose judged values 1 1 1 1 1 1 1 1 1 0 1 1 1 1 1 1
 source $ROOT/benches/count_events.ngs
 meas tran ack_end max v(ack) from=1520u to=1530u
+* a pixel that still holds its request at the end has stopped answering
 if ack_end gt half
-  echo "Error: ack is still high at the end of the sequence"
+  echo "ack is still high at the end of the sequence"
+  let errors = errors + 1
 end
 print errors
 .endc
