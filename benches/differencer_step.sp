@@ -2,8 +2,9 @@ differencer step, overshoot for a small input step
 
 .param vstep=-2m
 .param idiff=5n ion=1.69n ioff=9.5n
-.param vsf_rest=0.7
+.param vfe_rest=0.95 isf=10n
 
+.include ../cells/follower.sp
 .include ../cells/differencer.sp
 .include ../cells/comparators.sp
 .include ../cells/latch.sp
@@ -21,9 +22,15 @@ iset_off vdd off_bias {ioff}
 xref_off off_bias off_bias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwire_off off_bias 0 5f
 
-* follower stand-in, about its output resistance
-vsource source 0 pwl(0 {vsf_rest} 60u {vsf_rest} 60.1u {vsf_rest+vstep})
-rsource source vsf 1meg
+iset_sf vdd sf_bias {isf}
+xref_sf sf_bias sf_bias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwire_sf sf_bias 0 5f
+
+* step at the follower's gate, from the photoreceptor's output level at 100 pA
+vsource source 0 pwl(0 {vfe_rest} 60u {vfe_rest} 60.1u {vfe_rest+vstep})
+rsource source vfe 100k
+cfe vfe 0 80f
+xfollower vfe vsf sf_bias vdd 0 follower
 
 * acknowledge from the column, released at 15 us
 vack ack_source 0 pwl(0 {vdd} 15u {vdd} 15.0002u 0)

@@ -37,7 +37,7 @@ xlogic req_on req_off ack clk rst hold_min 0 readout_logic
 xdut pd req_on req_off ack pr_bias sf_bias diff_bias on_bias off_bias vdd 0 pixel
 
 .control
-tran 20n 1530u 0 200n
+tran 10n 1530u 0 50n
 meas tran supply avg v(vdd) from=0 to=5u
 let half = supply / 2
 compose starts values 0 30e-6 130e-6 230e-6 330e-6 430e-6 530e-6 630e-6 730e-6 830e-6 930e-6 1030e-6 1130e-6 1230e-6 1330e-6 1430e-6

@@ -25,7 +25,7 @@ xdut pd req_on req_off ack pr_bias sf_bias diff_bias on_bias off_bias vdd 0 pixe
 op
 let stop = v(judge)
 set stop_time = "$&stop"
-tran 20n $stop_time 0 200n
+tran 10n $stop_time 0 50n
 meas tran supply avg v(vdd) from=0 to=5u
 let middle = supply / 2
 meas tran early_on max v(req_on) from=6u to=15u
@@ -38,6 +38,9 @@ meas tran peak_on max v(req_on) from=15u to=$stop_time
 meas tran peak_off max v(req_off) from=15u to=$stop_time
 if peak_on lt middle and peak_off lt middle
   echo "Error: no request within the window"
+end
+if peak_on gt middle and peak_off gt middle
+  echo "Error: both requests rose after one step"
 end
 if peak_on gt middle
   meas tran rise_on when v(req_on)=$&middle rise=1 from=15u

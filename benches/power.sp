@@ -19,7 +19,7 @@ creq_off req_off 0 50f
 xdut pd req_on req_off ack pr_bias sf_bias diff_bias on_bias off_bias vdd 0 pixel
 
 .control
-tran 20n 45u 0 200n
+tran 10n 45u 0 50n
 meas tran supply avg v(vdd) from=25u to=45u
 meas tran drawn avg i(vsupply) from=25u to=45u
 meas tran drawn_early avg i(vsupply) from=25u to=35u

@@ -50,7 +50,7 @@ foreach polarity 1 -1
     alterparam contrast = $&step
     alterparam ripple = 0
     reset
-    tran 20n 115u 0 200n
+    tran 10n 115u 0 50n
     meas tran supply avg v(vdd) from=0 to=5u
     let half = supply / 2
     meas tran rest avg v(xdut.vdiff) from=13u to=15u
@@ -89,7 +89,7 @@ end
 alterparam contrast = 0
 alterparam ripple = 0.05
 reset
-tran 20n 215u 0 100n
+tran 10n 215u 0 50n
 meas tran supply avg v(vdd) from=0 to=5u
 let half = supply / 2
 meas tran ripple_pp pp v(vdd) from=20u to=215u

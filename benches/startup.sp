@@ -18,7 +18,7 @@ xlogic req_on req_off ack clk rst hold_min 0 readout_logic
 xdut pd req_on req_off ack pr_bias sf_bias diff_bias on_bias off_bias vdd 0 pixel
 
 .control
-tran 20n 400u 0 200n
+tran 10n 400u 0 50n
 meas tran supply avg v(vdd) from=390u to=400u
 let half = supply / 2
 

@@ -39,7 +39,7 @@ foreach polarity 1 -1
     let step = $polarity * middle
     alterparam contrast = $&step
     reset
-    tran 20n 115u 0 200n
+    tran 10n 115u 0 50n
     meas tran half avg v(vdd) from=0 to=5u
     meas tran level_reset avg v(xdut.vdiff) from=4u to=5u
     meas tran early_on max v(req_on) from=6u to=15u
