@@ -78,7 +78,8 @@ are rows of ``signoff/pixel.toml``; their current figures are in the README.
      - blocks (measurement)
      - The switch and dummy share one small diffusion on vx; ``[spice] options`` sets
        gmin to 1e-15 S.
-     - threshold rows at ff, ripple at ff (200 us of vx drift inside the excursion)
+     - vx_drift (the vx_leak block run, pending at tt and ff), threshold rows at ff,
+       ripple at ff (200 us of vx drift inside the excursion)
    * - 10
      - A slow ramp lags the chain by the sum of its time constants and reads high while
        vx leaks.
@@ -103,7 +104,9 @@ are rows of ``signoff/pixel.toml``; their current figures are in the README.
        ten trials of one threshold search would run on ten pixels and understate the
        threshold sigma (6% would read about 4.5%).
      - blocks (measurement)
-     - A run of the sign-off command keeps one sample across ``alterparam`` and
-       ``reset``; no deck sets a seed of its own.
+     - Every run of the sign-off command carries its sample's seed as an option, which
+       ngspice applies again at each ``reset``; no deck sets a seed of its own.
      - threshold_one_draw: vdiff's reset level must agree to 10 uV across all trials of
-       every mismatch sample
+       every mismatch sample. It reads exactly 0 in all 90 samples. A copy of one sample's
+       deck run by hand, with the sample's seed option taken out and a new seed set before
+       each reset, read 8.4 mV.

@@ -1,4 +1,4 @@
-backend threshold, comparator trips and reset release injection
+comparator trips, reset release injection and latch sequence of the back end
 
 .param vstep=0 t_release=15u
 .param idiff=5n ion=1.69n ioff=9.5n
@@ -21,7 +21,7 @@ iset_off vdd off_bias {ioff}
 xref_off off_bias off_bias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwire_off off_bias 0 5f
 
-* follower stand-in, about its output resistance
+* vsf from a source behind the follower's output resistance, for a block run
 vsource source 0 pwl(0 {vsf_rest} 45u {vsf_rest} 45.1u {vsf_rest+vstep})
 rsource source vsf 1meg
 

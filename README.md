@@ -31,26 +31,38 @@ run on 2026-12-20. Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| ON threshold, noise-free | 15% to 25% at tt, 10% to 35% | 20.7% | 19.8% | 23.3% |
+| ON threshold, noise-free | 15% to 25% at tt, 10% to 35% | 20.7% | 19.7% | 23.3% |
 | OFF threshold, noise-free | 15% to 25% at tt, 10% to 35% | 19.0% | 19.6% | 19.0% |
-| ON threshold mismatch sigma | 5% or less (stretch 3%) | 1.69% | 2.31% | 1.87% |
-| OFF threshold mismatch sigma | 5% or less (stretch 3%) | 1.15% | 2.61% | 1.13% |
-| Latency, 1 nA to 2 nA | 20 us or less | 5.99 us | 5.79 us | 6.39 us |
-| Latency, 20 pA to 40 pA (stretch) | 500 us or less | 22.2 us | 21.6 us | 36.4 us |
+| ON threshold mismatch sigma | 5% or less (stretch 3%) | 1.91% | 2.11% | 1.87% |
+| OFF threshold mismatch sigma | 5% or less (stretch 3%) | 1.15% | 2.78% | 1.12% |
+| Latency, 1 nA to 2 nA | 20 us or less | 6.09 us | 5.84 us | 6.44 us |
+| Latency, 20 pA to 40 pA (stretch) | 500 us or less | 22.3 us | 21.6 us | 36.4 us |
 | Ripple, events in 200 us at 100 pA | 0 | 0 | 0 | 0 |
-| Ripple, differencer excursion / threshold | 50% or less | 9.5% | 9.1% | 16.1% |
+| Ripple, differencer excursion / threshold | 50% or less | 9.5% | 9.2% | 16.1% |
 | Noise at vsf, 10 Hz to 1 MHz, 100 pA (.noise estimate) | 2 mV rms or less | 0.68 mV | 0.55 mV | 0.77 mV |
 | Static power at 100 pA | 250 nW or less at tt | 136 nW | | |
 | Function, typical steps (errors) | 0 | 0 | | |
 | Function, corner steps (errors) | 0 | 0 | 0 | 0 |
 | Photoreceptor overshoot, 10 nA to 10.5 nA | 20% or less | 11.8% | 10.3% | 13.3% |
-| Differencer overshoot, small step | 20% or less | 0.002% | 0.001% | 0.45% |
+| Differencer overshoot, small step | 20% or less | 0.003% | 0.002% | 0.53% |
 | Start-up to an armed pixel at 100 pA | 200 us or less | 103 us | 137 us | 82 us |
+| vdiff drift out of reset in 200 us (project row, plan's allowance) | 5 mV or less | 5.5 mV | 3.7 mV | 14.5 mV |
 
 The ripple bench divides by the threshold at vdiff that its own search finds at that corner
 (95 mV at tt). The rows of the model agreement, the readout logic's own bench and reset
 test, and its OpenROAD flow have no bench yet and stand in `signoff/pending`, with the
 layout and the other parts still to come.
+
+Each block's shortest benches were also run once at the crossings of the corners, with
+`signoff sim` outside CI and the 200 ns maximum step that the benches used before: ff
+devices at 85 C on 1.62 V, ss devices at -40 C on 1.98 V, and ss and ff devices with the
+opposite MIM corner. Every row held there. The worst figures were an ON threshold of 24.0%
+(ss devices, low capacitance), a latency of 7.2 us (ff devices, high capacitance) and a
+ripple excursion of 15.1% (ff devices, 1.62 V).
+
+The block run `vx_leak` holds the differencer out of reset for 200 us at a steady input.
+vdiff drifts 5.5 mV at tt, 3.7 mV at ss and 14.5 mV at ff (schematic, the same runs).
+The ripple rows include this drift.
 
 ## Getting started
 
