@@ -53,3 +53,100 @@ threshold at ff), so the allowance is open, not a row. The drift at ss, where ju
 leakage is negligible, points at the reset switch's subthreshold current and the
 differencer's slow settling tail rather than the junction alone; the switch length is the
 first thing to revisit.
+
+vfe coupled to vdd through the load's drains
+--------------------------------------------
+
+With C_FE at 40 fF, vfe had 4.2% of its capacitance to vdd, mostly the drain junctions of
+M3 in the n-well, M3's overlap to its regenerated gate and M4's overlap. M3 and M4 were
+narrowed, pairs of M3 units share a drain, and C_FE went to 80 fF, which brings the share
+to about 0.75%.
+
+Follower moved with the supply
+------------------------------
+
+A follower with L of 1 um or 2 um moved vsf by about 0.3 mV for a 50 mV supply step.
+M4 is now W 0.5 um, L 8 um, which moves 0.14 mV.
+
+Feedback device DIBL does not fall with length
+----------------------------------------------
+
+Every nfet_01v8_lvt size tried for M1 (W 0.42 um to 4 um, L 2 um to 12 um) moved by
+0.37 mV to 0.67 mV per 50 mV on its drain, against the plan's 0.2 mV, and longer than
+4 um barely helps. M1 stays W 0.42 um, L 8 um; in the pixel the settled effect at vsf is
+0.035 mV because the load bias moves the other way. A cascode on M1's drain would be the
+fix if the ripple rows ever need it.
+
+Shot-noise resistor went silent
+-------------------------------
+
+A resistor whose value used ``temper`` became a behavioural source in ngspice, which
+makes no noise, so the photocurrent's shot noise vanished. The noise bench now reads the
+simulated temperature after a first operating point and sets the resistance with
+``alter``. Because the number of noise plots depends on the analyses run before, it
+selects the plot with ``setplot previous`` instead of by name.
+
+Differencer gain low with one unit as M6
+----------------------------------------
+
+With M6 a single W 1 um, L 1 um unit, DIBL gave a loop gain of about 92 and a closed-loop
+gain of 16.3 instead of 20. M6 is now two units in series, which gives 18.2.
+
+Comparator gates slowed the differencer
+---------------------------------------
+
+Meeting R_on = 13 and R_off = 23 with unit counts alone took four ON and eight OFF unit
+gates on vdiff, and the closed-loop time constant grew to 9.6 us. The ON input was cut
+to two units and the OFF stage runs at a higher current through a 1:2 mirror, so the
+ratios are split between unit counts and currents.
+
+Trapezoidal ringing on the latch outputs
+----------------------------------------
+
+At ss, trapezoidal integration rang from point to point on the latch outputs, and
+req_off grew to 0.94 V, which looked like a false OFF event. The configuration sets gear
+integration for every bench.
+
+Runt pulse on the comparator outputs
+------------------------------------
+
+The latch resets the differencer as soon as ``on`` or ``off`` passes its gate threshold,
+so those nodes only reach about 0.5 V. The first ripple bench judged its threshold search
+on ``on`` and ``off`` and found no OFF event at 100 pA. Searches and delays are now
+judged at the latched requests, and the ripple bench takes the trip level as vdiff's
+extreme before the reset.
+
+Search results lost between transients
+--------------------------------------
+
+ngspice keeps a vector made by ``let`` in the plot that is current, and every ``tran``
+makes a new plot, so the first threshold and ripple decks lost their results and stopped
+with an error. Every vector that must outlive a transient is now made before the first
+analysis, in the constant plot; the latency deck passes its window length through a
+string variable for the same reason.
+
+ack low at the operating point
+------------------------------
+
+d_cosim outputs start at zero, so ack read 0 V at the operating point and rose 0.5 ns
+later, leaving the latches undefined at the start. The wrapper sends ack inverted and the
+instance's node list inverts it back, so ack is high from the operating point on.
+
+Co-simulation start-up warning
+------------------------------
+
+With a 10 ps d_cosim delay, ngspice warned of an output scheduled with an impossible
+delay at start-up. A 300 ps delay, about one flip-flop's clock-to-output time, removed it.
+
+Unknown level between bridge thresholds
+---------------------------------------
+
+With different low and high thresholds on the input bridges, a slow clock edge passed
+through an unknown level, and Verilog counts both 0 to X and X to 1 as rising edges. The
+bridges use one threshold, half the supply.
+
+Testbench reset without an edge
+-------------------------------
+
+A reset set high in its declaration gave Icarus no rising edge, so the asynchronous set
+never fired and ack was unknown at 1 ns. The testbench raises reset after time zero.
