@@ -150,3 +150,18 @@ Testbench reset without an edge
 
 A reset set high in its declaration gave Icarus no rising edge, so the asynchronous set
 never fired and ack was unknown at 1 ns. The testbench raises reset after time zero.
+
+Block runs under goals were never run
+-------------------------------------
+
+The vx leak run was first recorded as an unbounded goal. The sign-off run skipped it,
+because it runs only benches that a row uses, and the goal failed for want of its
+figure, because a goal can name only a row's figure. The vx leak and comparator trip runs
+now stand under rows of their own (vx_drift and latch_sequence).
+
+Follower loaded by a stand-in C1
+--------------------------------
+
+The noise and photoreceptor step benches load vsf with one 400 fF MIM capacitor to
+ground in place of C1 into the differencer, whose far plate sits at the held vx. The
+load is the same size, but these two figures do not yet come from the whole pixel.
