@@ -5,12 +5,16 @@ CORNERS := tt ss ff
 SIGNOFF := signoff
 PYTHON ?= python3
 TRANSISTOR_BENCHES := threshold latency latency_dim ripple noise power function_typical function \
-	photoreceptor_step differencer_step startup
+	photoreceptor_step differencer_step startup leak_rate release_step
+CROSSING_BENCHES := threshold latency ripple noise power function photoreceptor_step differencer_step \
+	startup comparator_trip leak_rate release_step
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PICTURE_PYTHON ?= $(PYTHON_EXE)
 
 export TMPDIR := /tmp
 
-.PHONY: all logic test signoff step corners mismatch ripple noise \
-	layout extract model scurve budget datasheet check-corner
+.PHONY: all logic test signoff step corners mismatch ripple noise crossings \
+	layout extract picture model scurve budget datasheet check-corner
 
 all: logic
 
@@ -59,9 +63,28 @@ ripple: check-corner
 noise:
 	$(SIGNOFF) sim $(CONFIG) noise --corner tt,ss,ff
 
+# the crossings of the corners, outside CI: fast and hot at low supply, slow and cold at
+# high supply, and each process with the opposite resistor and MIM corner
+crossings: logic
+	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ff --at vdd=1.62 --samples 0
+	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ss --at vdd=1.98 --samples 0
+	$(SIGNOFF) sim signoff/crossings/pixel_passives.toml $(CROSSING_BENCHES) --corner ss_passives_low,ff_passives_high --samples 0
+
+# layout
+layout: build/layout/pixel.gds
+
+build/layout/pixel.gds: layout/*.tcl
+	@mkdir -p $(@D)
+	$(MAGIC) layout/pixel.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log >&2; exit 1; }
+	@test -s $@ || { echo "make layout: Magic wrote no GDS, see build/layout/magic.log" >&2; exit 1; }
+
+extract: layout
+	$(SIGNOFF) extract signoff/pixel_layout.toml pixel
+
+picture: layout
+	$(PICTURE_PYTHON) layout/picture.py build/layout/pixel.gds doc/pixel_layout.png
+
 # parts that come later
-layout extract:
-	@echo "make $@: the pixel's layout (layout/pixel.tcl) is not built yet" >&2; exit 1
 model scurve:
 	@echo "make $@: the behavioural model (model/) is not built yet" >&2; exit 1
 budget datasheet:

@@ -1,25 +1,16 @@
 comparator trips, reset release injection and latch sequence of the back end
 
 .param vstep=0 t_release=15u
-.param idiff=5n ion=1.69n ioff=9.5n
 .param vsf_rest=0.7
 
 .include ../cells/differencer.sp
 .include ../cells/comparators.sp
 .include ../cells/latch.sp
+.include fixture.sp
+.include loads.sp
 
 vsupply vdd 0 {vdd}
-
-* bias pins
-iset_diff vdd diff_bias {idiff}
-xref_diff diff_bias diff_bias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cwire_diff diff_bias 0 5f
-iset_on vdd on_bias {ion}
-xref_on on_bias on_bias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cwire_on on_bias 0 5f
-iset_off vdd off_bias {ioff}
-xref_off off_bias off_bias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cwire_off off_bias 0 5f
+xcolumn pr_bias sf_bias diff_bias on_bias off_bias 0 column
 
 * vsf from a source behind the follower's output resistance, for a block run
 vsource source 0 pwl(0 {vsf_rest} 45u {vsf_rest} 45.1u {vsf_rest+vstep})
@@ -36,6 +27,12 @@ xlatch on off ack req_on req_off reset reset_b vdd 0 latch
 creq_on req_on 0 50f
 creq_off req_off 0 50f
 
+* estimated wiring of the blocks
+xload_diff xdiff.vx vdiff xdiff.load_gate 0 differencer_loads
+xload_comp xcomp.on_stage xcomp.off_stage xcomp.on_mid xcomp.on_gate xcomp.off_gate on off 0 comparators_loads
+xload_latch xlatch.ack_b xlatch.state_on_b xlatch.state_off_b reset reset_b 0 latch_loads
+xload_wires 0 vsf vdiff on off reset reset_b 0 wiring_loads
+
 * latch on its own, with the comparator outputs from the bench
 vcheck_ack check_ack_source 0 pwl(0 {vdd} 5u {vdd} 5.0002u 0 13u 0 13.0002u {vdd} 30u {vdd} 30.0002u 0 43u 0 43.0002u {vdd} 60u {vdd} 60.0002u 0)
 rcheck_ack check_ack_source check_ack 1k
@@ -47,6 +44,7 @@ rcheck_off check_off_source check_off 1k
 xcheck check_on check_off check_ack check_req_on check_req_off check_reset check_reset_b vdd 0 latch
 ccheck_req_on check_req_on 0 50f
 ccheck_req_off check_req_off 0 50f
+xload_check xcheck.ack_b xcheck.state_on_b xcheck.state_off_b check_reset check_reset_b 0 latch_loads
 
 * trapezoidal integration rings on the latch outputs here
 

@@ -1,30 +1,17 @@
 differencer step, overshoot for a small input step
 
 .param vstep=-2m
-.param idiff=5n ion=1.69n ioff=9.5n
-.param vfe_rest=0.95 isf=10n
+.param vfe_rest=0.95
 
 .include ../cells/follower.sp
 .include ../cells/differencer.sp
 .include ../cells/comparators.sp
 .include ../cells/latch.sp
+.include fixture.sp
+.include loads.sp
 
 vsupply vdd 0 {vdd}
-
-* bias pins
-iset_diff vdd diff_bias {idiff}
-xref_diff diff_bias diff_bias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cwire_diff diff_bias 0 5f
-iset_on vdd on_bias {ion}
-xref_on on_bias on_bias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cwire_on on_bias 0 5f
-iset_off vdd off_bias {ioff}
-xref_off off_bias off_bias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cwire_off off_bias 0 5f
-
-iset_sf vdd sf_bias {isf}
-xref_sf sf_bias sf_bias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cwire_sf sf_bias 0 5f
+xcolumn pr_bias sf_bias diff_bias on_bias off_bias 0 column
 
 * step at the follower's gate, from the photoreceptor's output level at 100 pA
 vsource source 0 pwl(0 {vfe_rest} 60u {vfe_rest} 60.1u {vfe_rest+vstep})
@@ -42,6 +29,13 @@ xcomp vdiff on off on_bias off_bias vdd 0 comparators
 xlatch on off ack req_on req_off reset reset_b vdd 0 latch
 creq_on req_on 0 50f
 creq_off req_off 0 50f
+
+* estimated wiring of the blocks
+xload_follower vsf 0 follower_loads
+xload_diff xdiff.vx vdiff xdiff.load_gate 0 differencer_loads
+xload_comp xcomp.on_stage xcomp.off_stage xcomp.on_mid xcomp.on_gate xcomp.off_gate on off 0 comparators_loads
+xload_latch xlatch.ack_b xlatch.state_on_b xlatch.state_off_b reset reset_b 0 latch_loads
+xload_wires vfe vsf vdiff on off reset reset_b 0 wiring_loads
 
 * trapezoidal integration rings on the latch outputs here
 

@@ -29,3 +29,4 @@ coff off_bias vss 5f
 xjunction vss pd sky130_fd_pr__photodiode area=100 perim=40
 idark pd vss {idark}
 .ends
+

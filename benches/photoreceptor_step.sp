@@ -1,56 +1,64 @@
-photoreceptor small-signal step at 10 nA
-
-.include ../cells/photoreceptor.sp
-.include ../cells/follower.sp
+* photoreceptor small-signal step at 10 nA, in the armed pixel
+.include ../cells/pixel.sp
+.include fixture.sp
 
 .param iph0=10n iph1=10.5n
+.param t_release=5u t_step=10u
 
 vsupply vdd 0 {vdd}
-vground vss 0 0
+xcolumn pr_bias sf_bias diff_bias on_bias off_bias 0 column
+xdiode pd 0 photodiode
+iph pd 0 pwl(0 {iph0} {t_step} {iph0} {t_step+100n} {iph1})
 
-.include frontend_bias.sp
-iph pd vss pwl(0 {iph0} 2u {iph0} 2.1u {iph1})
+vack ack_drive 0 pwl(0 {vdd} {t_release} {vdd} {t_release+200p} 0)
+rack ack_drive ack 1k
+cack ack 0 50f
+creq_on req_on 0 50f
+creq_off req_off 0 50f
 
-xfront pd vfe pr_bias vdd vss photoreceptor
-xbuffer vfe vsf sf_bias vdd vss follower
-
-* stand-in for c1 of the differencer
-xc1 vsf vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xdut pd req_on req_off ack pr_bias sf_bias diff_bias on_bias off_bias vdd 0 pixel
 
 .control
 op
-let vfe_v = v(vfe)
-let vsf_v = v(vsf)
+let vfe_v = v(xdut.vfe)
+let vsf_v = v(xdut.vsf)
 print vfe_v vsf_v
 
-tran 1n 8u
-meas tran vfe_before avg v(vfe) from=1.5u to=2u
-meas tran vfe_peak max v(vfe) from=2u to=8u
-meas tran vfe_late avg v(vfe) from=6.5u to=7u
-meas tran vfe_final avg v(vfe) from=7.5u to=8u
+tran 1n 16u 0 10n
+meas tran supply avg v(vdd) from=0 to=5u
+meas tran vfe_before avg v(xdut.vfe) from=9.5u to=10u
+meas tran vfe_peak max v(xdut.vfe) from=10u to=16u
+meas tran vfe_late avg v(xdut.vfe) from=14.5u to=15u
+meas tran vfe_final avg v(xdut.vfe) from=15.5u to=16u
+meas tran peak_on max v(req_on) from=6u to=16u
+meas tran peak_off max v(req_off) from=6u to=16u
 
-* A step counts only when vfe rose by a sensible amount and is flat at the end.
+* A step counts only when the pixel stayed armed, vfe rose by a sensible amount and
+* is flat at the end.
 let step = vfe_final - vfe_before
 let drift = abs(vfe_final - vfe_late)
-if step < 0.3m
-  echo error: vfe moved by $&step V, not a light step
+if peak_on gt supply / 2 or peak_off gt supply / 2
+  echo "Error: the pixel fired on a 5 % step"
 else
-  if drift > 0.02 * step
-    echo error: vfe still drifting by $&drift V at the end
+  if step lt 0.3m
+    echo "Error: vfe moved by $&step V, not a light step"
   else
-    let overshoot_pct = 100 * (vfe_peak - vfe_final) / step
-    print overshoot_pct
+    if drift gt 0.02 * step
+      echo "Error: vfe still drifting by $&drift V at the end"
+    else
+      let overshoot_pct = 100 * (vfe_peak - vfe_final) / step
+      print overshoot_pct
+    end
   end
 end
 
-* dark operating point, for follower sink headroom
+* dark operating point, for the follower sink's headroom
 alterparam iph0=0
 alterparam iph1=0
 reset
 op
-let dark_vfe_v = v(vfe)
-let dark_vsf_v = v(vsf)
+let dark_vfe_v = v(xdut.vfe)
+let dark_vsf_v = v(xdut.vsf)
 print dark_vfe_v dark_vsf_v
 .endc
-
 .end

@@ -27,6 +27,7 @@ let percent = 0
 let reset_low = 1e3
 let reset_high = -1e3
 let early = 0
+let set_errors = 0
 
 * on: steps up, off: steps down; ten trials each from 0 to 64 %
 foreach polarity 1 -1
@@ -40,7 +41,7 @@ foreach polarity 1 -1
     alterparam contrast = $&step
     reset
     tran 10n 115u 0 50n
-    meas tran half avg v(vdd) from=0 to=5u
+    meas tran supply avg v(vdd) from=0 to=5u
     meas tran level_reset avg v(xdut.vdiff) from=4u to=5u
     meas tran early_on max v(req_on) from=6u to=15u
     meas tran early_off max v(req_off) from=6u to=15u
@@ -49,16 +50,39 @@ foreach polarity 1 -1
     else
       meas tran peak max v(req_off) from=15u to=115u
     end
+
+    * a firing trial must leave its request latched at the rail to the end of the window
+    if peak gt supply / 2
+      let middle_level = supply / 2
+      if $polarity gt 0
+        meas tran crossing when v(req_on)=$&middle_level rise=1 from=15u
+        let settled = crossing + 0.2e-6
+        meas tran held find v(req_on) at=115u
+        if settled lt 114.9e-6
+          meas tran held min v(req_on) from=$&settled to=115u
+        end
+      else
+        meas tran crossing when v(req_off)=$&middle_level rise=1 from=15u
+        let settled = crossing + 0.2e-6
+        meas tran held find v(req_off) at=115u
+        if settled lt 114.9e-6
+          meas tran held min v(req_off) from=$&settled to=115u
+        end
+      end
+      if held lt 0.9 * supply
+        let set_errors = set_errors + 1
+      end
+    end
     if level_reset lt reset_low
       let reset_low = level_reset
     end
     if level_reset gt reset_high
       let reset_high = level_reset
     end
-    if early_on gt half / 2 or early_off gt half / 2
+    if early_on gt supply / 2 or early_off gt supply / 2
       let early = early + 1
     end
-    if peak gt half / 2
+    if peak gt supply / 2
       let high = middle
       let fired_top = 1
     else
@@ -86,6 +110,6 @@ end
 
 * the same mismatch sample in every trial holds vdiff's reset level exactly
 let reset_spread_mv = 1e3 * (reset_high - reset_low)
-print on_pct off_pct reset_spread_mv
+print on_pct off_pct reset_spread_mv set_errors
 .endc
 .end

@@ -22,12 +22,7 @@ xsink load_gate pr_bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.
 xhold load_gate vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 206 ff, about 250 times the rest of load_gate, bottom plate on vdd
 
 * coupling and output capacitors
-xcc vfe pd sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ c_c, 20 ff
+xcc pd vfe sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ c_c, 20 ff, pd on the top plate that vfe's bottom plate shields
 xcfe vfe vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 $ c_fe, 80 ff, holds vfe coupling to vdd under 1 percent
-
-* wire loads
-cwire_pd pd vss 0.5f
-cwire_vfe vfe vss 0.5f
-cwire_gate load_gate vss 0.3f
 
 .ends photoreceptor

@@ -165,3 +165,55 @@ Follower loaded by a stand-in C1
 The noise and photoreceptor step benches load vsf with one 400 fF MIM capacitor to
 ground in place of C1 into the differencer, whose far plate sits at the held vx. The
 load is the same size, but these two figures do not yet come from the whole pixel.
+
+Leak pfet with its gate on vdd leaked more than it cancelled
+------------------------------------------------------------
+
+The leak at 85 C is the n+ junction current of the reset switch and dummy on vx, and the
+plan cancels it with a pfet whose gate is on vdd and whose diffusions are on vx. With that
+gate, a 0.42 um by 0.15 um pfet pushed 50 fA into vx at tt, against 1.3 fA of n+ current,
+so vdiff ramped at 2.2 mV/ms and the pixel fired about 23 leak events a second at tt. The
+current is gate-induced drain leakage across the 1.35 V from gate to diffusion; it stays
+with no junction area at all. The pfet's gate now sits on vx with its source and drain,
+which leaves only the p+ junction current. For the same minimum diffusions that current
+is 0.86 times the n+ current at 27 C and 0.95 times at 85 C.
+
+Longer output inverters widened the OFF threshold spread
+--------------------------------------------------------
+
+With every comparator inverter and latch device at a 0.5 um channel, the ff leakage fell
+from 749 nW to 150 nW, but the OFF threshold sigma at tt grew from 1.2% to 2.7% over the
+30 fixed-seed samples. With the first ON inverter (on_stage to on_mid) back at 0.15 um and
+the rest at 0.5 um, the sigma is 1.5% at tt and the ff power 149 nW. The mechanism was not
+isolated beyond that device, whose gate loads the slow on_stage node.
+
+Threshold bench lost a late firing trial
+----------------------------------------
+
+The first latch-set check measured the lowest request level from 0.2 us after the
+request's mid crossing to the end of the window. At ss one mismatch sample fired 0.01 us
+before the window closed, so the measure's window lay outside the run and gave no value.
+A trial that fires within the last 0.1 us is now judged on the request level at the
+window's end.
+
+Event counter saw a fraction of an event
+----------------------------------------
+
+At ff the typical function sequence reported 6.7e-16 errors, which the row reads as a
+miss. The counter took each window's count as a mean times a length, and in floating
+point that product came out just below a whole number. Each count is now rounded to the
+nearest whole number, and the test case count_events_fine_steps (the known pulses at a
+7 ns step, which gave 5.6e-16 before) keeps it so.
+
+Idle latch flipped across the other latch's edge
+------------------------------------------------
+
+With the cells' estimated wire loads moved out for the drawn pixel, the latch nodes hold
+a few fF. At ff the dim latency step then reported an OFF request together with the ON
+request. In one 6 ns step ngspice took the whole ON transition and also landed the idle
+OFF latch in its other state, although its set input stayed at 0 V. The charge on such a
+node stays below ngspice's default charge tolerance of 10 fC, so the time step was never
+cut across the edge. The configuration sets chgtol to 1e-16 C. That cured the dim step,
+but the comparator trip run at ff still flipped the idle latch in one 19 ns step, so
+trtol is also set to 1, which holds the steps to the error estimate. Both decks then keep
+the idle request below 1 mV, as they do with a 10 ns maximum step.

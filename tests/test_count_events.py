@@ -22,6 +22,7 @@ def errors_of(text):
 
 @pytest.mark.parametrize("case, expected", [
     ("count_events_known.sp", 0),
+    ("count_events_fine_steps.sp", 0),
     ("count_events_misses.sp", 4),
     ("count_events_falling.sp", 0),
     ("count_events_swapped.sp", 4),

@@ -35,7 +35,7 @@ def test_mismatch_needs_a_seed():
 
 
 @pytest.mark.parametrize("target, part", [
-    ("layout", "layout"), ("extract", "layout"), ("model", "model"), ("scurve", "model"),
+    ("model", "model"), ("scurve", "model"),
     ("budget", "budget"), ("datasheet", "datasheet"),
 ])
 def test_later_parts_stop_with_a_message(target, part):
