@@ -39,13 +39,13 @@ xhold load_gate vdd sky130_fd_pr__cap_mim_m3_1 w=12.8 l=20 $ over 180 times the 
 
 * reset switch, dummy and leak cancellation
 * vx floats between resets, so any junction current on it ramps vdiff at I/C2. The
-* switch and dummy share one diffusion on vx, which leaves 0.23 um2 of n+ there. The
+* switch and dummy share one diffusion on vx, which leaves 0.28 um2 of n+ there. The
 * pfet has gate, source and drain on vx, so its p+ junctions in the n-well push back
 * close to the current that the n+ draws, at 27 c and at 85 c. Its gate sits on vx
 * because with the gate on vdd its gate-induced drain leakage was 50 fa at 27 c, forty
 * times the n+ current it was meant to cancel.
 xswitch vdiff reset vx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.0588 pd=1.42 ps=0.7 $ twice the dummy's gate area, least width
-xdummy vx reset_b vx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0588 as=0.111 pd=0.7 ps=1.37 $ takes back the switch's half channel charge
-xcancel vx vx vx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1113 as=0.1113 pd=1.37 ps=1.37 $ p+ perimeter matched to the n+ leak at 85 c
+xdummy vx reset_b vx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0588 as=0.1617 pd=0.7 ps=1.61 $ takes back the switch's half channel charge
+xcancel vx vx vx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least pfet, its p+ current matched by the dummy's far end
 
 .ends differencer

@@ -217,3 +217,16 @@ cut across the edge. The configuration sets chgtol to 1e-16 C. That cured the di
 but the comparator trip run at ff still flipped the idle latch in one 19 ns step, so
 trtol is also set to 1, which holds the steps to the error estimate. Both decks then keep
 the idle request below 1 mV, as they do with a 10 ns maximum step.
+
+Leak pfet over-cancelled on the extraction
+------------------------------------------
+
+The first drawn differencer took the least contacted lengths for both n+ strips on vx
+(0.23 um2) and the generator's least pfet for the leak cancellation. With that cell
+extracted in the otherwise schematic pixel, vdiff ramped at -4.7 mV/ms at ff (42 leak
+events a second), and the drawn geometry in the schematic gave -3.7 mV/ms. The p+
+current is nearly all sidewall, and the pfet's two 0.29 um strips carry more of it than
+the n+ strips draw. Magic also gives a device whose two ends share a net the whole of
+that net's diffusion on one end and a share on the other, so the extraction counts
+about 1.5 times the n+ and the p+ on vx. The dummy's far strip was lengthened by 0.12 um,
+which leaves 4.8 Hz at ff on the drawn geometry and 6.8 Hz on the extracted differencer.

@@ -2,10 +2,13 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the requirements and
-the plan, and who worked concrete cases through it by reading and arithmetic. A second
-reading of the plan and the specification added case 13. The table keeps every fault
-that was shown, its severity, the fix, and the row or run that covers it. Rows named here
-are rows of ``signoff/pixel.toml``; their current figures are in the README.
+the plan, and who worked concrete cases through it by reading and arithmetic. After the
+first cut was simulated, its leak, power and layout plan were reviewed again in the same
+way (cases 13 to 17), and the first cut itself was measured against the rows it lacked
+(repairs R1 to R5). A reading of the plan and the specification added case 18. The tables
+keep every fault that was shown, its severity, the fix, and the row or run that covers it.
+Rows named here are rows of ``signoff/pixel.toml`` unless marked otherwise; their current
+figures are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -99,7 +102,121 @@ are rows of ``signoff/pixel.toml``; their current figures are in the README.
      - costs margin
      - Latency re-budgeted at 4.8 us at tt.
      - latency at every corner
+
+Second round: the leak cure and the layout plan
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - 13
+     - vx, vdiff and pd sit on MIM plates above the met2 column lines. ack falls a few ns
+       before the switch opens, so 1.9 fF from one column line under the C1 array would
+       leave about 57 mV at vdiff (OFF 9.6%, ON 34.7%), and 0.1 fF onto pd fires ON after
+       every release.
+     - blocks, drawn
+     - No digital or column line runs under C1, C2 or C_C; the column lines run at the
+       pixel's right edge under the differencer's hold, whose bottom plate is vdd. vx
+       takes the top plates of C1 and C2 and pd the top plate of C_C.
+     - release_step prints the step that the release leaves at vdiff, on the schematic
+       and on the extracted pixel; the threshold and ripple rows on the extracted pixel
+   * - 14
+     - The ff leak is the n+ junction on vx (0.365 um2, 0.67 pA at 85 C). A switch with no
+       drain-source voltage removes none of it, and C2 alone would have to grow 30 times.
+     - blocks at ff
+     - The switch and dummy share one diffusion on vx (0.23 um2 drawn), and a pfet with
+       gate, source and drain on vx cancels the rest with its p+ junction current.
+     - leak_rate_typical (1 Hz at tt), leak_rate (50 Hz), leak_rate_stretch (10 Hz), on the
+       extracted pixel
+   * - 15
+     - The tt and ss leak figures measure gmin, not the kit: three 1e-15 S shunts are the
+       whole 0.06 mV/ms at ss.
+     - measurement
+     - The leak bench sets gmin to 1e-18 S for its own run.
+     - leak_rate at ss, which reads near zero
+   * - 16
+     - The capacitors need about 1,950 um2 drawn one by one, not 1,600.
+     - plan
+     - Plan area 2,025 um2; the three 256 um2 holds are drawn 12.8 um by 20 um so that
+       they sit side by side over the top band.
+     - pixel.area_um2 from the sign-off of ``signoff/pixel_layout.toml``
+   * - 17
+     - Block benches lose their wire loads once the blocks are drawn, since LVS refuses
+       ideal capacitors in the cells.
+     - measurement
+     - benches/loads.sp holds the estimated loads, and each block bench places them on the
+       block's inner nodes by their expanded names.
+     - differencer_step, comparator_trip
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Held out of reset at 100 pA, vdiff drifted 35 mV/ms at ff, so the pixel fired an OFF
+       event about every 3 ms with no change of light. The vx_drift row started 5 us after
+       the release and mixed the differencer's settling with the leak.
+     - blocks at ff
+     - The cure of case 14. The leak bench takes the drift from 300 us to 600 us after the
+       release and divides the threshold at vdiff by it.
+     - leak_rate_typical, leak_rate, leak_rate_stretch
+   * - R2
+     - The pixel drew 749 nW at ff: 228 nA through the latch and about 75 nA through the
+       comparators' output inverters, all at 0.15 um.
+     - blocks at ff
+     - The latch and the output inverters take 0.5 um channels. The first ON inverter
+       stays at 0.15 um, because at 0.5 um it doubled the OFF threshold sigma.
+     - power_corners (250 nW at every corner) beside the locked power row at tt
+   * - R3
+     - The latch sets from a pulse of about 0.1 us at ss and ff, and nothing showed that it
+       sets across mismatch.
+     - blocks
+     - The threshold search counts every firing trial whose request does not stay above
+       90% of vdd to the end of its window.
+     - latch_set, zero over 30 samples at every corner
+   * - R4
+     - The noise and photoreceptor step benches loaded vsf with a stand-in capacitor and
+       made their own bias lines.
+     - measurement
+     - Both run on the whole pixel from the column fixture in benches/fixture.sp. The noise
+       bench holds ack high, because .noise needs an operating point and vx floats once
+       the pixel is armed.
+     - noise, photoreceptor_stability
+   * - R5
+     - The crossings were run once with a 200 ns step and left out function, startup,
+       power, comparator_trip and the leak run.
+     - corners
+     - ``make crossings`` runs each block's shortest bench at the four crossings with a
+       50 ns step; the README keeps the table.
+     - the crossing table in the README
+
+Found while designing
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
      - ngspice's ``reset`` parses the deck again. If it drew new mismatch each time, the
        ten trials of one threshold search would run on ten pixels and understate the
        threshold sigma (6% would read about 4.5%).
