@@ -5,16 +5,45 @@ proc rect {layer x1 y1 x2 y2} {
   paint $layer
 }
 
-# kit generator device as a subcell, centred on x y (um)
-proc device {name dev x y args} {
-  box [um $x] [um $y] [um $x] [um $y]
-  magic::gencell sky130::$dev $name {*}$args
+# moves instance name so that its bounding box is centred on x y (um)
+proc centre {name x y} {
   select cell $name
   set b [select bbox]
   set w [expr {([lindex $b 2] - [lindex $b 0]) * 0.005}]
   set h [expr {([lindex $b 3] - [lindex $b 1]) * 0.005}]
   move to [um [format %.3f [expr {$x - $w / 2.0}]]] [um [format %.3f [expr {$y - $h / 2.0}]]]
   select clear
+}
+
+# kit generator device as a subcell, centred on x y
+proc device {name dev x y args} {
+  box [um $x] [um $y] [um $x] [um $y]
+  magic::gencell sky130::$dev $name {*}$args
+  centre $name $x $y
+}
+
+# the same, turned upright, for long devices
+proc upright {name dev x y args} {
+  device $name $dev $x $y {*}$args
+  select cell $name
+  clockwise 90
+  centre $name $x $y
+}
+
+# square cut with its pads, centred on x y; layers lists each layer with its half width
+proc via_stack {x y layers} {
+  foreach {layer half} $layers {
+    rect $layer [format %.3f [expr {$x - $half}]] [format %.3f [expr {$y - $half}]] \
+      [format %.3f [expr {$x + $half}]] [format %.3f [expr {$y + $half}]]
+  }
+}
+
+# poly contact up to li and mcon, centred on x y
+proc gate_contact {x y} {
+  rect poly [expr {$x - 0.165}] [expr {$y - 0.135}] [expr {$x + 0.165}] [expr {$y + 0.135}]
+  rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+  rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+  rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
 # port label on a metal rectangle of the top cell

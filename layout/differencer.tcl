@@ -32,9 +32,12 @@ proc draw_differencer {} {
   }
 
   # vsf bottom plates
-  # The sheet keeps 1.34 um from c2's top plate and 0.4 um from its bottom plate.
+  # The sheet keeps 1.34 um from c2's top plate and stops at the next units' plates. Left of
+  # c2 it is also open between the second and third rows, over the vdiff line.
   rect met3 15.4 0.94 40.29 21.1
-  box 25.005um 8.18um 31.405um 13.86um
+  box 25.005um 8.18um 32.145um 13.86um
+  erase met3
+  box 15.4um 12.72um 25.005um 13.86um
   erase met3
   rect met3 14.3 9.0 15.4 10.0
 
@@ -57,8 +60,16 @@ proc draw_differencer {} {
   }
 
   # c2 bottom plate to vdiff
-  rect via2 29.6 10.88 29.88 11.16
-  rect met2 14.87 10.86 29.925 11.18
+  # vdiff runs out on li, the layer farthest from the vsf plates.
+  rect met3 25.405 12.1 26.2 12.72
+  rect via2 25.5 12.3 25.78 12.58
+  rect met2 25.455 12.26 25.825 12.62
+  rect via1 25.51 12.31 25.77 12.57
+  rect met1 25.48 12.25 25.8 12.63
+  rect mcon 25.555 12.355 25.725 12.525
+  rect li 25.5 12.3 25.78 12.58
+  rect li 25.5 12.3 25.67 13.37
+  rect li 14.8 13.2 25.67 13.37
 
   # matched row, slots 0 and 1
   device xm6a sky130_fd_pr__nfet_01v8 16.0 17.6 w 1 l 1 guard 0
@@ -68,7 +79,7 @@ proc draw_differencer {} {
   rect via1 18.9 18.28 19.16 18.54
   rect via1 15.225 17.44 15.485 17.7
   rect met1 15.225 17.41 15.485 17.73
-  rect met2 14.87 17.41 15.515 17.73
+  rect met2 14.8 17.41 15.515 17.73
 
   # row body tap and vss from the bottom rail
   rect psubdiff 15.3 16.1 18.9 16.44
@@ -83,8 +94,17 @@ proc draw_differencer {} {
   rect met1 16.85 0.3 17.15 16.44
 
   # vdiff up the array's left edge and to the comparator inputs
-  rect met2 14.87 10.86 15.19 23.255
-  rect met2 19.0 10.86 19.3 15.0
+  rect li 14.8 13.2 15.1 13.52
+  rect mcon 14.865 13.275 15.035 13.445
+  rect met1 14.8 13.2 15.1 13.52
+  rect via1 14.82 13.23 15.08 13.49
+  rect met2 14.8 13.2 15.1 13.52
+  rect met2 14.8 13.2 14.94 22.65
+  rect li 19.0 13.2 19.3 13.52
+  rect mcon 19.065 13.275 19.235 13.445
+  rect met1 19.0 13.2 19.3 13.52
+  rect via1 19.02 13.23 19.28 13.49
+  rect met2 19.0 13.2 19.3 15.0
   rect met2 19.0 14.0 19.4 15.0
 
   # channel: vx track, vdiff line and islands
@@ -103,21 +123,45 @@ proc draw_differencer {} {
   rect via2 38.41 22.29 38.69 22.57
   rect met2 38.4 22.245 38.7 27.515
 
-  rect met3 14.85 22.9 36.74 23.24
-  rect via2 14.89 22.93 15.17 23.21
-  rect via2 36.41 22.93 36.69 23.21
-  rect met2 36.4 22.885 36.7 27.68
+  # The vdiff line runs low in the band and steps up over the vx island and the off_gate pad.
+  rect met3 14.8 22.24 15.3 22.69
+  rect via2 14.86 22.325 15.14 22.605
+  rect met2 14.815 22.28 15.185 22.65
+  rect met3 14.8 22.26 18.55 22.56
+  rect met3 18.25 22.26 18.55 23.2
+  rect met3 18.25 22.9 24.0 23.2
+  rect met3 23.7 22.26 24.0 23.2
+  rect met3 23.7 22.26 36.9 22.56
+  rect met3 36.5 22.24 36.98 22.69
+  rect via2 36.61 22.325 36.89 22.605
+  rect met2 36.6 22.28 36.9 25.02
 
-  rect met4 34.2 22.26 34.6 24.9
-  rect met3 34.2 22.26 34.99 22.6
-  rect via3 34.24 22.27 34.56 22.59
-  rect via2 34.66 22.29 34.94 22.57
-  rect met2 34.65 22.245 34.95 28.98
+  # vss strips over the vdiff line
+  # They take most of the line's coupling to the vdd hold plates, for somewhat more to vss.
+  rect met3 15.7 22.96 17.85 23.26
+  rect met3 16.5 22.9 17.0 23.26
+  rect via2 16.61 22.95 16.89 23.23
+  rect met2 16.6 22.905 16.9 24.4
+  rect via1 16.62 24.07 16.88 24.33
+  rect met3 24.4 22.96 33.9 23.26
+  rect met3 26.85 22.9 27.35 23.26
+  rect via2 26.96 22.95 27.24 23.23
+  rect met2 26.95 22.905 27.25 24.4
+  rect via1 26.97 24.07 27.23 24.33
+
+  # hold top plate down to the load gates, above the vdiff line
+  rect met4 34.2 22.9 34.6 24.9
+  rect met3 34.2 22.9 34.99 23.24
+  rect via3 34.24 22.91 34.56 23.23
+  rect via2 34.66 22.93 34.94 23.21
+  rect met2 34.65 22.885 34.95 28.98
 
   # hold and its vdd bus
   # No via2 may sit under capm, so the bottom plate takes vdd from a strip below the hold.
+  # The strip is left open where vdiff comes up.
   device xhold sky130_fd_pr__cap_mim_m3_1 37.33 34.6 w 12.8 l 20
-  rect met3 33.2 23.95 40.29 24.4
+  rect met3 33.2 23.95 36.0 24.4
+  rect met3 37.5 23.95 40.29 24.4
 
   # vdd from the spine
   rect met2 33.4 19.6 33.7 27.68
@@ -149,8 +193,10 @@ proc draw_differencer {} {
   rect li 30.205 25.5 30.59 25.87
 
   # regeneration diode and load
+  # The load's vdiff diffusion (the generator's source side) is left without metal, so that
+  # less of vdiff faces the hold plate.
   device xdiode sky130_fd_pr__pfet_01v8 32.14 27.595 w 2 l 2 guard 0 botc 0
-  device xm7 sky130_fd_pr__pfet_01v8 34.99 27.595 w 2 l 2 guard 0 botc 0
+  device xm7 sky130_fd_pr__pfet_01v8 34.99 27.595 w 2 l 2 guard 0 botc 0 viasrc 0
   rect met1 30.88 28.705 35.97 28.935
   rect met1 30.88 28.4 31.11 28.935
   rect via1 34.67 28.69 34.93 28.95
@@ -168,9 +214,14 @@ proc draw_differencer {} {
   rect met2 35.52 24.0 35.82 25.6
   rect via2 35.53 24.09 35.81 24.37
 
-  # vdiff to the load and the switch
-  rect via1 36.42 27.37 36.68 27.63
-  rect met1 36.02 27.32 37.1 27.68
+  # vdiff to the load and the switch, on li under the hold plate
+  rect via1 36.62 24.68 36.88 24.94
+  rect met1 36.59 24.6 36.91 25.02
+  rect mcon 36.665 24.73 36.835 24.9
+  rect li 36.665 24.65 36.835 27.57
+  rect li 36.05 27.4 36.835 27.57
+  rect mcon 36.665 27.4 36.835 27.57
+  rect met1 36.62 27.32 37.1 27.68
   rect met1 36.8 27.32 37.1 28.3
 
   # reset switch and dummy on one diffusion
@@ -212,6 +263,9 @@ proc draw_differencer {} {
   rect li 37.02 26.31 37.85 26.64
   rect mcon 37.3 26.39 37.47 26.56
   rect met1 37.24 24.3 37.53 26.62
+  # Its strap is doubled on met2, between vx's met2 and the vdd wiring of the load.
+  rect met2 37.24 24.6 37.53 26.62
+  rect via1 37.255 26.3 37.515 26.56
 
   # leak cancellation pfet, with room below it for a wider one
   device xcancel sky130_fd_pr__pfet_01v8 39.6 27.8 w 0.42 l 0.15 guard 0

@@ -1,43 +1,16 @@
 proc draw_follower {} {
   load follower -silent
 
-  # long devices stand upright, centred on x y
-  set upright {{name dev x y args} {
-    device $name $dev $x $y {*}$args
-    select cell $name
-    clockwise 90
-    set b [select bbox]
-    set w [expr {([lindex $b 2] - [lindex $b 0]) * 0.005}]
-    set h [expr {([lindex $b 3] - [lindex $b 1]) * 0.005}]
-    move to [um [format %.3f [expr {$x - $w / 2.0}]]] [um [format %.3f [expr {$y - $h / 2.0}]]]
-    select clear
-  }}
-
-  # square cut with its pads, centred on x y
-  set via {{x y layers} {
-    foreach {layer half} $layers {
-      rect $layer [format %.3f [expr {$x - $half}]] [format %.3f [expr {$y - $half}]] \
-        [format %.3f [expr {$x + $half}]] [format %.3f [expr {$y + $half}]]
-    }
-  }}
   set via1 {met1 0.16 met2 0.16 via1 0.13}
   set via2 {met2 0.19 met3 0.2 via2 0.14}
 
-  # poly contact up to li and mcon, centred on x y
-  set gate {{x y} {
-    rect poly [expr {$x - 0.165}] [expr {$y - 0.135}] [expr {$x + 0.165}] [expr {$y + 0.135}]
-    rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-  }}
-
   # m4 over the m5 sink, both beside the vsf meeting rectangle
-  apply $upright xm4 sky130_fd_pr__nfet_01v8 14.1 14.85 w 0.5 l 8 guard 0 topc 0 botc 0
-  apply $upright xm5 sky130_fd_pr__nfet_01v8 13.85 5.9 w 1 l 4 guard 0 topc 0 botc 0
+  upright xm4 sky130_fd_pr__nfet_01v8 14.1 14.85 w 0.5 l 8 guard 0 topc 0 botc 0
+  upright xm5 sky130_fd_pr__nfet_01v8 13.85 5.9 w 1 l 4 guard 0 topc 0 botc 0
 
   # vfe from the photoreceptor's rectangle to the m4 gate
   rect met1 13.2 8.55 13.6 11.3
-  apply $gate 13.575 11.1
+  gate_contact 13.575 11.1
   rect poly 13.575 10.965 13.74 11.235
   rect met1 13.2 10.95 13.7 11.3
 
@@ -45,9 +18,9 @@ proc draw_follower {} {
   # The m4 gate is covered by vsf, which follows vfe, to keep it from the hold and the bias risers.
   rect met1 13.95 8.0 14.25 11.45
   rect met1 13.72 11.45 14.48 18.55
-  apply $via 14.1 9.5 $via1
+  via_stack 14.1 9.5 $via1
   rect met2 13.94 9.31 14.78 9.69
-  apply $via 14.59 9.5 $via2
+  via_stack 14.59 9.5 $via2
   rect met3 14.3 9.0 15.0 10.0
 
   # vdd to the spine
@@ -63,10 +36,10 @@ proc draw_follower {} {
   rect mcon 12.815 3.72 12.985 4.48
 
   # sf_bias: m5 gate, up the right edge of the hold
-  apply $gate 13.075 5.2
+  gate_contact 13.075 5.2
   rect poly 13.075 5.065 13.25 5.335
   rect met1 12.4 5.05 13.2 5.35
-  apply $via 12.55 5.2 $via1
+  via_stack 12.55 5.2 $via1
   rect met2 12.4 5.04 12.7 14.3
   rect met2 12.4 14.0 13.6 14.3
   rect met2 13.3 14.0 13.6 19.4

@@ -1,36 +1,9 @@
 proc draw_photoreceptor {} {
   load photoreceptor -silent
 
-  # long devices stand upright, centred on x y
-  set upright {{name dev x y args} {
-    device $name $dev $x $y {*}$args
-    select cell $name
-    clockwise 90
-    set b [select bbox]
-    set w [expr {([lindex $b 2] - [lindex $b 0]) * 0.005}]
-    set h [expr {([lindex $b 3] - [lindex $b 1]) * 0.005}]
-    move to [um [format %.3f [expr {$x - $w / 2.0}]]] [um [format %.3f [expr {$y - $h / 2.0}]]]
-    select clear
-  }}
-
-  # square cut with its pads, centred on x y
-  set via {{x y layers} {
-    foreach {layer half} $layers {
-      rect $layer [format %.3f [expr {$x - $half}]] [format %.3f [expr {$y - $half}]] \
-        [format %.3f [expr {$x + $half}]] [format %.3f [expr {$y + $half}]]
-    }
-  }}
   set via1 {met1 0.16 met2 0.16 via1 0.13}
   set via2 {met2 0.19 met3 0.2 via2 0.14}
   set via3 {met3 0.22 met4 0.22 via3 0.16}
-
-  # poly contact up to li and mcon, centred on x y
-  set gate {{x y} {
-    rect poly [expr {$x - 0.165}] [expr {$y - 0.135}] [expr {$x + 0.165}] [expr {$y + 0.135}]
-    rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-  }}
 
   # tap strip along y, contacted up to met1
   set tap {{diff x1 y1 x2 y2} {
@@ -50,16 +23,16 @@ proc draw_photoreceptor {} {
   select clear
 
   # feedback pair
-  apply $upright xm1 sky130_fd_pr__nfet_01v8_lvt 1.35 5.1 w 0.42 l 8 guard 0 topc 0 botc 0
-  apply $upright xm2 sky130_fd_pr__nfet_01v8 2.65 5.1 w 0.5 l 8 guard 0 topc 0 botc 0
+  upright xm1 sky130_fd_pr__nfet_01v8_lvt 1.35 5.1 w 0.42 l 8 guard 0 topc 0 botc 0
+  upright xm2 sky130_fd_pr__nfet_01v8 2.65 5.1 w 0.5 l 8 guard 0 topc 0 botc 0
 
   # load pairs under c_fe, each sharing its drain strip at y 9.43
-  apply $upright xm3ab sky130_fd_pr__pfet_01v8 7.0 9.43 w 0.5 l 8 nf 2 guard 0 topc 0 botc 0 viasrc 0
-  apply $upright xm3cd sky130_fd_pr__pfet_01v8 8.0 9.43 w 0.5 l 8 nf 2 guard 0 topc 0 botc 0 viasrc 0
+  upright xm3ab sky130_fd_pr__pfet_01v8 7.0 9.43 w 0.5 l 8 nf 2 guard 0 topc 0 botc 0 viasrc 0
+  upright xm3cd sky130_fd_pr__pfet_01v8 8.0 9.43 w 0.5 l 8 nf 2 guard 0 topc 0 botc 0 viasrc 0
 
   # bias regeneration, diode above the sink
-  apply $upright xdiode sky130_fd_pr__pfet_01v8 9.7 14.3 w 0.5 l 8 guard 0 topc 0 botc 0
-  apply $upright xsink sky130_fd_pr__nfet_01v8 10.35 5.1 w 0.5 l 8 guard 0 topc 0 botc 0
+  upright xdiode sky130_fd_pr__pfet_01v8 9.7 14.3 w 0.5 l 8 guard 0 topc 0 botc 0
+  upright xsink sky130_fd_pr__nfet_01v8 10.35 5.1 w 0.5 l 8 guard 0 topc 0 botc 0
 
   # load_gate poly joined away from the drains
   rect poly 7.3 3.0 7.7 3.4
@@ -77,22 +50,22 @@ proc draw_photoreceptor {} {
   rect met1 0 0.84 2.25 1.14
   rect met1 0.66 0.84 1.2 2.1
   rect met1 1.95 0.84 2.25 2.2
-  apply $gate 2.125 2.0
+  gate_contact 2.125 2.0
   rect poly 2.125 1.865 2.3 2.135
-  apply $via 0.97 1.75 $via1
-  apply $via 0.97 1.75 $via2
-  apply $via 0.97 1.75 $via3
+  via_stack 0.97 1.75 $via1
+  via_stack 0.97 1.75 $via2
+  via_stack 0.97 1.75 $via3
   rect met3 0.7 1.4 1.3 2.05
   rect met4 0.75 1.53 1.19 4.0
 
   # vfe: m1 gate, m2 drain, c_c bottom plate, load drains
   # The bar runs under c_c and the link to the drains on li, both to keep vfe off the hold.
-  apply $gate 1.845 6.0
+  gate_contact 1.845 6.0
   rect poly 1.6 5.865 1.845 6.135
   rect met1 1.7 5.85 5.6 6.15
   rect met1 2.5 5.85 2.8 9.3
-  apply $via 3.59 6.0 $via1
-  apply $via 3.59 6.0 $via2
+  via_stack 3.59 6.0 $via1
+  via_stack 3.59 6.0 $via2
   rect met1 5.3 5.85 5.6 9.56
   rect mcon 5.365 9.345 5.535 9.515
   rect li 5.285 9.345 8.27 9.515
@@ -103,9 +76,9 @@ proc draw_photoreceptor {} {
   rect met4 12.0 8.05 13.68 8.35
   rect met4 13.17 8.05 13.61 9.03
   rect met3 13.1 8.55 13.68 9.25
-  apply $via 13.39 8.81 $via3
-  apply $via 13.39 8.84 $via2
-  apply $via 13.4 8.85 $via1
+  via_stack 13.39 8.81 $via3
+  via_stack 13.39 8.84 $via2
+  via_stack 13.4 8.85 $via1
   rect met1 13.2 8.55 13.6 9.15
 
   # hold plate widened on the right, with a vdd guard beside the top plate
@@ -120,11 +93,11 @@ proc draw_photoreceptor {} {
   # load_gate: hold top plate, diode, sink drain
   rect met4 11.3 12.0 13.68 12.7
   rect met3 13.1 12.0 13.68 12.7
-  apply $via 13.39 12.35 $via3
-  apply $via 13.39 12.35 $via2
-  apply $via 13.39 12.3 $via1
+  via_stack 13.39 12.35 $via3
+  via_stack 13.39 12.35 $via2
+  via_stack 13.39 12.3 $via1
   rect met1 10.12 12.14 13.55 12.46
-  apply $gate 10.27 10.6
+  gate_contact 10.27 10.6
   rect poly 10.0 10.465 10.27 10.735
   rect met1 10.12 10.45 10.42 12.46
   rect li 9.8 10.07 10.355 10.24
@@ -135,14 +108,14 @@ proc draw_photoreceptor {} {
   # vdd: m1 drain and hold plate, load sources, diode source, spine
   # The m1 drain takes vdd from the hold plate's contact margin, which keeps vdd wiring away from vfe.
   rect met1 0.66 9.1 1.56 9.4
-  apply $via 0.87 9.25 $via1
-  apply $via 0.87 9.25 $via2
+  via_stack 0.87 9.25 $via1
+  via_stack 0.87 9.25 $via2
   rect met1 8.85 1.0 9.15 19.8
   rect met1 6.75 1.0 9.15 1.28
   rect met1 6.75 17.56 9.15 17.86
   rect met1 8.85 18.3 9.95 18.6
-  apply $via 0.87 19.05 $via2
-  apply $via 0.87 19.05 $via1
+  via_stack 0.87 19.05 $via2
+  via_stack 0.87 19.05 $via1
   rect met1 0.71 18.89 1.03 19.8
 
   # vss: m2 and sink sources, taps, c_fe bottom plate
@@ -152,14 +125,14 @@ proc draw_photoreceptor {} {
   rect met1 3.25 0.3 3.55 1.4
   apply $tap psubdiff 11.05 0.85 11.45 1.45
   rect met1 11.1 0.3 11.4 1.4
-  apply $via 12.89 1.14 $via2
-  apply $via 12.89 1.14 $via1
+  via_stack 12.89 1.14 $via2
+  via_stack 12.89 1.14 $via1
   rect met1 12.73 0.3 13.05 1.3
 
   # pr_bias: sink gate, then up under the plate strip
-  apply $gate 10.875 2.0
+  gate_contact 10.875 2.0
   rect poly 10.65 1.865 10.875 2.135
   rect met1 10.75 1.85 12.26 2.15
-  apply $via 12.1 2.0 $via1
+  via_stack 12.1 2.0 $via1
   rect met2 11.95 1.84 12.25 19.4
 }
