@@ -28,8 +28,9 @@ build/logic/event_readout_cosim.vvp: logic/event_readout.sv logic/event_readout_
 test: logic
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/pixel_layout.toml
 
 # design-time runs, one bench through the sign-off command
 check-corner:
@@ -64,11 +65,17 @@ noise:
 	$(SIGNOFF) sim $(CONFIG) noise --corner tt,ss,ff
 
 # the crossings of the corners, outside CI: fast and hot at low supply, slow and cold at
-# high supply, and each process with the opposite resistor and MIM corner
+# high supply, and each process with the opposite resistor and MIM corner. Every run is
+# kept in build/crossings; rows bound to tt alone are printed there too but do not apply.
+CROSSINGS := ff_1v62 ss_1v98 passives
 crossings: logic
-	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ff --at vdd=1.62 --samples 0
-	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ss --at vdd=1.98 --samples 0
-	$(SIGNOFF) sim signoff/crossings/pixel_passives.toml $(CROSSING_BENCHES) --corner ss_passives_low,ff_passives_high --samples 0
+	@mkdir -p build/crossings
+	-$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ff --at vdd=1.62 --samples 0 > build/crossings/ff_1v62.log 2>&1
+	-$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ss --at vdd=1.98 --samples 0 > build/crossings/ss_1v98.log 2>&1
+	-$(SIGNOFF) sim signoff/crossings/pixel_passives.toml $(CROSSING_BENCHES) \
+	  --corner ss_passives_low,ff_passives_high --samples 0 > build/crossings/passives.log 2>&1
+	@for run in $(CROSSINGS); do echo "== $$run"; grep '^row' build/crossings/$$run.log; done
+	@! grep -l 'not measured\|SIGNOFF ERROR' $(addprefix build/crossings/,$(addsuffix .log,$(CROSSINGS)))
 
 # layout
 layout: build/layout/pixel.gds

@@ -28,10 +28,9 @@ creq_on req_on 0 50f
 creq_off req_off 0 50f
 
 * estimated wiring of the blocks
-xload_diff xdiff.vx vdiff xdiff.load_gate 0 differencer_loads
-xload_comp xcomp.on_stage xcomp.off_stage xcomp.on_mid xcomp.on_gate xcomp.off_gate on off 0 comparators_loads
+xload_diff vsf xdiff.vx vdiff xdiff.load_gate vdd 0 differencer_loads
+xload_comp xcomp.on_stage xcomp.off_stage xcomp.on_mid xcomp.on_gate xcomp.off_gate on off vdd 0 comparators_loads
 xload_latch xlatch.ack_b xlatch.state_on_b xlatch.state_off_b reset reset_b 0 latch_loads
-xload_wires 0 vsf vdiff on off reset reset_b 0 wiring_loads
 
 * latch on its own, with the comparator outputs from the bench
 vcheck_ack check_ack_source 0 pwl(0 {vdd} 5u {vdd} 5.0002u 0 13u 0 13.0002u {vdd} 30u {vdd} 30.0002u 0 43u 0 43.0002u {vdd} 60u {vdd} 60.0002u 0)
@@ -67,6 +66,7 @@ let on_delay_us = 0
 let off_delay_us = 0
 let on_latency_us = 0
 let off_latency_us = 0
+let search_errors = 0
 
 * on trip, bisection of a rising vsf step
 let lo = 0
@@ -85,8 +85,8 @@ while n < 10
   meas tran supply avg v(vdd) from=0 to=10u
   let half_supply = supply / 2
   if wrong_peak > half_supply
-    echo error: off fired during the on search
-    quit 1
+    echo off fired during the on search
+    let search_errors = search_errors + 1
   end
   if req_peak > half_supply
     let hi = mid
@@ -98,12 +98,12 @@ while n < 10
   let n = n + 1
 end
 if lo = 0
-  echo error: the smallest on step fired
-  quit 1
+  echo the smallest on step fired
+  let search_errors = search_errors + 1
 end
 if hi = 10m
-  echo error: on never fired
-  quit 1
+  echo on never fired
+  let search_errors = search_errors + 1
 end
 let on_trip_mv = dv_on * 1000
 let on_trip_vsf_mv = lo * 1000
@@ -123,8 +123,8 @@ while n < 10
   meas tran req_peak max v(req_off) from=45.5u to=145u
   meas tran wrong_peak max v(req_on) from=16u to=145u
   if wrong_peak > half_supply
-    echo error: on fired during the off search
-    quit 1
+    echo on fired during the off search
+    let search_errors = search_errors + 1
   end
   if req_peak > half_supply
     let hi = mid
@@ -135,71 +135,76 @@ while n < 10
   let n = n + 1
 end
 if lo = 0
-  echo error: the smallest off step fired
-  quit 1
+  echo the smallest off step fired
+  let search_errors = search_errors + 1
 end
 if hi = 10m
-  echo error: off never fired
-  quit 1
+  echo off never fired
+  let search_errors = search_errors + 1
 end
 let off_trip_mv = dv_off * 1000
 let off_trip_vsf_mv = lo * 1000
 
-* closed-loop time constant, small falling step
-alterparam vstep = -1m
-reset
-tran 50n 145u
-meas tran level_armed avg v(vdiff) from=43u to=44.5u
-meas tran level_end avg v(vdiff) from=140u to=145u
-let closed_gain = (level_end - level_armed) / 1m
-let level_tau = level_armed + 0.632 * (level_end - level_armed)
-meas tran closed_tau trig at=45.05u targ v(vdiff) val=$&level_tau rise=1
-let closed_tau_us = closed_tau * 1e6
+* the timing runs need both searches to have found a trip
+if search_errors eq 0
 
-* reset time constant, step while held in reset
-alterparam vstep = 5m
-alterparam t_release = 200u
-reset
-tran 50n 80u
-meas tran level_held avg v(vdiff) from=40u to=44.5u
-meas tran kick max v(vdiff) from=45u to=60u
-let level_a = level_held + 0.6 * (kick - level_held)
-let level_b = level_held + 0.22 * (kick - level_held)
-meas tran t_a when v(vdiff)=$&level_a fall=1 from=45.2u
-meas tran t_b when v(vdiff)=$&level_b fall=1 from=45.2u
-let reset_tau_us = (t_b - t_a) * 1e6
+  * closed-loop time constant, small falling step
+  alterparam vstep = -1m
+  reset
+  tran 50n 145u
+  meas tran level_armed avg v(vdiff) from=43u to=44.5u
+  meas tran level_end avg v(vdiff) from=140u to=145u
+  let closed_gain = (level_end - level_armed) / 1m
+  let level_tau = level_armed + 0.632 * (level_end - level_armed)
+  meas tran closed_tau trig at=45.05u targ v(vdiff) val=$&level_tau rise=1
+  let closed_tau_us = closed_tau * 1e6
 
-* comparator delay from the trip level, steps of 1.5 times the trip
-* it is taken at the request, because the latch resets the differencer as soon as on or off passes its gate threshold and leaves them a runt pulse
-alterparam t_release = 15u
-let vstep_on = 1.5 * on_trip_vsf_mv / 1000
-alterparam vstep = $&vstep_on
-reset
-tran 50n 145u
-meas tran level_reset avg v(vdiff) from=13u to=14.5u
-let level_trip = level_reset - dv_on
-meas tran on_delay trig v(vdiff) val=$&level_trip fall=1 targ v(req_on) val=$&half_supply rise=1
-let on_delay_us = on_delay * 1e6
-let vstep_off = -1.5 * off_trip_vsf_mv / 1000
-alterparam vstep = $&vstep_off
-reset
-tran 50n 145u
-meas tran level_reset avg v(vdiff) from=13u to=14.5u
-let level_trip = level_reset + dv_off
-meas tran off_delay trig v(vdiff) val=$&level_trip rise=1 targ v(req_off) val=$&half_supply rise=1
-let off_delay_us = off_delay * 1e6
+  * reset time constant, step while held in reset
+  alterparam vstep = 5m
+  alterparam t_release = 200u
+  reset
+  tran 50n 80u
+  meas tran level_held avg v(vdiff) from=40u to=44.5u
+  meas tran kick max v(vdiff) from=45u to=60u
+  let level_a = level_held + 0.6 * (kick - level_held)
+  let level_b = level_held + 0.22 * (kick - level_held)
+  meas tran t_a when v(vdiff)=$&level_a fall=1 from=45.2u
+  meas tran t_b when v(vdiff)=$&level_b fall=1 from=45.2u
+  let reset_tau_us = (t_b - t_a) * 1e6
 
-* response to a large step, vsf edge to request
-alterparam vstep = 18m
-reset
-tran 50n 80u
-meas tran on_latency trig at=45.05u targ v(req_on) val=$&half_supply rise=1
-let on_latency_us = on_latency * 1e6
-alterparam vstep = -18m
-reset
-tran 50n 80u
-meas tran off_latency trig at=45.05u targ v(req_off) val=$&half_supply rise=1
-let off_latency_us = off_latency * 1e6
+  * comparator delay from the trip level, steps of 1.5 times the trip
+  * it is taken at the request, because the latch resets the differencer as soon as on or off passes its gate threshold and leaves them a runt pulse
+  alterparam t_release = 15u
+  let vstep_on = 1.5 * on_trip_vsf_mv / 1000
+  alterparam vstep = $&vstep_on
+  reset
+  tran 50n 145u
+  meas tran level_reset avg v(vdiff) from=13u to=14.5u
+  let level_trip = level_reset - dv_on
+  meas tran on_delay trig v(vdiff) val=$&level_trip fall=1 targ v(req_on) val=$&half_supply rise=1
+  let on_delay_us = on_delay * 1e6
+  let vstep_off = -1.5 * off_trip_vsf_mv / 1000
+  alterparam vstep = $&vstep_off
+  reset
+  tran 50n 145u
+  meas tran level_reset avg v(vdiff) from=13u to=14.5u
+  let level_trip = level_reset + dv_off
+  meas tran off_delay trig v(vdiff) val=$&level_trip rise=1 targ v(req_off) val=$&half_supply rise=1
+  let off_delay_us = off_delay * 1e6
+
+  * response to a large step, vsf edge to request
+  alterparam vstep = 18m
+  reset
+  tran 50n 80u
+  meas tran on_latency trig at=45.05u targ v(req_on) val=$&half_supply rise=1
+  let on_latency_us = on_latency * 1e6
+  alterparam vstep = -18m
+  reset
+  tran 50n 80u
+  meas tran off_latency trig at=45.05u targ v(req_off) val=$&half_supply rise=1
+  let off_latency_us = off_latency * 1e6
+
+end
 
 * latch sequence, taken from the last run
 meas tran armed_on find v(check_req_on) at=8u
@@ -226,6 +231,7 @@ end
 if crossed_off > half_supply | crossed_on > half_supply
   let latch_errors = latch_errors + 1
 end
+let latch_errors = latch_errors + search_errors
 print armed_on armed_off held_on cleared_on held_off cleared_off latch_errors
 
 print on_trip_mv off_trip_mv on_trip_vsf_mv off_trip_vsf_mv injection_mv closed_gain closed_tau_us reset_tau_us on_delay_us off_delay_us on_latency_us off_latency_us

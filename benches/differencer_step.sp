@@ -32,10 +32,9 @@ creq_off req_off 0 50f
 
 * estimated wiring of the blocks
 xload_follower vsf 0 follower_loads
-xload_diff xdiff.vx vdiff xdiff.load_gate 0 differencer_loads
-xload_comp xcomp.on_stage xcomp.off_stage xcomp.on_mid xcomp.on_gate xcomp.off_gate on off 0 comparators_loads
+xload_diff vsf xdiff.vx vdiff xdiff.load_gate vdd 0 differencer_loads
+xload_comp xcomp.on_stage xcomp.off_stage xcomp.on_mid xcomp.on_gate xcomp.off_gate on off vdd 0 comparators_loads
 xload_latch xlatch.ack_b xlatch.state_on_b xlatch.state_off_b reset reset_b 0 latch_loads
-xload_wires vfe vsf vdiff on off reset reset_b 0 wiring_loads
 
 * trapezoidal integration rings on the latch outputs here
 

@@ -230,3 +230,38 @@ the n+ strips draw. Magic also gives a device whose two ends share a net the who
 that net's diffusion on one end and a share on the other, so the extraction counts
 about 1.5 times the n+ and the p+ on vx. The dummy's far strip was lengthened by 0.12 um,
 which leaves 4.8 Hz at ff on the drawn geometry and 6.8 Hz on the extracted differencer.
+
+Comparator stage wiring doubled the latency
+-------------------------------------------
+
+The first drawn pixel took 10.9 us to 12.1 us from a 1 nA to 2 nA step to the ON
+request, against 5.4 us to 5.8 us on the schematic. on_stage carried 9.5 fF of wiring
+(4.1 fF of it to the holds' vdd plates), because it ran from the matched row under the
+array across the channel and up to the ON load under the top of its hold, about 37 um of
+met2. The ON stage charges it from 1.69 nA, so the wiring alone cost 4.5 us. The loads
+and their diodes now sit just above the channel, where the stage nodes cross it, and take
+vdd from the hold plates. on_stage and off_stage carry 3 fF each, and the drawn latency
+is 7.9 us to 8.9 us.
+
+vdiff wiring
+------------
+
+vdiff carried 23.8 fF of wiring in the first drawn pixel, 5.9 fF of it to vsf under the
+array and 2.1 fF to vdd. It now leaves C2 between the array's rows with the vsf sheet
+opened above it, and runs along the channel under grounded met3 strips instead of under
+the vdd plates. It carries 22.2 fF, 4.6 fF of it to vsf and 1.1 fF to vdd. About 10 fF is
+the matched row's own gate wiring and another 3 fF is C2's bottom plate, so little more
+can be taken out without moving the row.
+
+Regenerated gates short of 180 times their other capacitance
+------------------------------------------------------------
+
+The plan holds each regenerated pfet gate with a MIM capacitor to vdd of at least 180
+times the gate's capacitance to every other node. The extraction of the drawn pixel gives
+the photoreceptor's load_gate about 2.4 fF of wiring to other nodes (1.35 fF to vss,
+0.6 fF to vfe, 0.3 fF to pr_bias) against its 206 fF hold, about 85 times, and the ON and
+OFF comparator gates about 150 and 115 times; the differencer's gate keeps about 190
+times. Part of each is the hold's own top plate to the substrate (1 fF for a 10 um unit)
+and the bias riser that must cross the gate strap. A larger hold has no room in the
+pixel. The ripple rows, which this rule serves, hold on the extracted pixel with the
+excursion at 14% of the threshold at ss against 50%, so the ratios are left as drawn.

@@ -125,7 +125,9 @@ Second round: the leak cure and the layout plan
        pixel's right edge under the differencer's hold, whose bottom plate is vdd. vx
        takes the top plates of C1 and C2 and pd the top plate of C_C.
      - release_step prints the step that the release leaves at vdiff, on the schematic
-       and on the extracted pixel; the threshold and ripple rows on the extracted pixel
+       and on the extracted pixel; coupling_pd, coupling_vsf, coupling_vx and
+       coupling_vdiff of ``signoff/pixel_layout.toml`` (coupling_vx is pending); the
+       threshold and ripple rows on the extracted pixel
    * - 14
      - The ff leak is the n+ junction on vx (0.365 um2, 0.67 pA at 85 C). A switch with no
        drain-source voltage removes none of it, and C2 alone would have to grow 30 times.
