@@ -46,8 +46,8 @@ step: check-corner logic
 	  > build/step.log 2>&1; status=$$?; \
 	  on=$$(grep -oE 'on_us=[^ ,]+' build/step.log | head -1 | cut -d= -f2); \
 	  off=$$(grep -oE 'off_us=[^ ,]+' build/step.log | head -1 | cut -d= -f2); \
-	  if [ -n "$$on" ]; then echo "$(CORNER), $(IPH0) to $(IPH1): ON request $$on us after the step (transistors)"; fi; \
-	  if [ -n "$$off" ]; then echo "$(CORNER), $(IPH0) to $(IPH1): OFF request $$off us after the step (transistors)"; fi; \
+	  if [ -n "$$on" ]; then echo "$(CORNER), $(IPH0) to $(IPH1): ON request $$on us after the step (transistors, extracted pixel)"; fi; \
+	  if [ -n "$$off" ]; then echo "$(CORNER), $(IPH0) to $(IPH1): OFF request $$off us after the step (transistors, extracted pixel)"; fi; \
 	  if [ -z "$$on$$off" ]; then cat build/step.log >&2; echo "make step: no event time was printed" >&2; exit 1; fi
 
 corners: logic

@@ -54,6 +54,11 @@ leakage is negligible, points at the reset switch's subthreshold current and the
 differencer's slow settling tail rather than the junction alone; the switch length is the
 first thing to revisit.
 
+That run started 5 us after the release, while the differencer still settled, so it
+mixed the settling with the leak, and gmin at 1e-15 S was the whole of the ss figure. The
+leak bench now takes the drift from 300 us to 600 us after the release with gmin at
+1e-18 S. The ff drift was the n+ junction current on vx, cured as the notes below say.
+
 vfe coupled to vdd through the load's drains
 --------------------------------------------
 
@@ -165,6 +170,7 @@ Follower loaded by a stand-in C1
 The noise and photoreceptor step benches load vsf with one 400 fF MIM capacitor to
 ground in place of C1 into the differencer, whose far plate sits at the held vx. The
 load is the same size, but these two figures do not yet come from the whole pixel.
+Both benches now run on the whole pixel from the column fixture.
 
 Leak pfet with its gate on vdd leaked more than it cancelled
 ------------------------------------------------------------
