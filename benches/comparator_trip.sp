@@ -234,6 +234,9 @@ end
 let latch_errors = latch_errors + search_errors
 print armed_on armed_off held_on cleared_on held_off cleared_off latch_errors
 
-print on_trip_mv off_trip_mv on_trip_vsf_mv off_trip_vsf_mv injection_mv closed_gain closed_tau_us reset_tau_us on_delay_us off_delay_us on_latency_us off_latency_us
+* the trips and delays exist only when both searches found a trip
+if search_errors eq 0
+  print on_trip_mv off_trip_mv on_trip_vsf_mv off_trip_vsf_mv injection_mv closed_gain closed_tau_us reset_tau_us on_delay_us off_delay_us on_latency_us off_latency_us
+end
 .endc
 .end

@@ -271,3 +271,34 @@ times. Part of each is the hold's own top plate to the substrate (1 fF for a 10 
 and the bias riser that must cross the gate strap. A larger hold has no room in the
 pixel. The ripple rows, which this rule serves, hold on the extracted pixel with the
 excursion at 14% of the threshold at ss against 50%, so the ratios are left as drawn.
+
+Circuit fault out of reach of the drawn pixel
+---------------------------------------------
+
+Once the whole-pixel benches simulated the extraction, the planted OFF-path fault no
+longer applied to the changed comparator netlist, and a patched schematic would not have
+reached function_typical anyway, since the drawn pixel does not change with it. The fault
+is now judged on latch_sequence, whose comparator trip run simulates the block
+schematics. That run used to stop at the first search that fired the wrong request,
+which voids the run rather than failing the row, so it now counts such a search, or one
+that finds no trip, as an error and skips the timing runs that need both trips. With the
+fault planted it reports 12 errors at tt.
+
+Crossing runs stopped at a typical-only row
+-------------------------------------------
+
+The first ``make crossings`` stopped after the ff run at 1.62 V, because the sign-off
+command judges every row at the corner it is given and exits non-zero on the typical
+leak row, which does not apply there. The target now runs all three crossing runs, keeps
+their logs in build/crossings, prints every row, and fails only when a run gives no value.
+
+reset_b coupling to vx over its row
+-----------------------------------
+
+The first drawn differencer coupled 0.066 fF from reset_b to vx against the 0.05 fF row,
+most of it between the reset dummy's gate and its two vx contacts. Raising the gate
+contacts 0.44 um above the diffusion brought it to 0.055 fF, and moving the far vx contact
+to the end of its strip to 0.053 fF; the latch's reset_b route adds 0.005 fF in the
+pixel. The rest is the dummy's gate at the least spacing from vx, which is what cancels
+the switch's charge, so the row stays open with its figure. The release step that this
+coupling feeds is 3.9 mV at ff against 7.4 mV.

@@ -46,6 +46,26 @@ proc gate_contact {x y} {
   rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
+# tap strip with one long contact up to li and mcon, the contact along x or along y
+proc tap_strip {diff x1 y1 x2 y2 along {contact_inset 0.12} {li_inset 0.04}} {
+  rect $diff $x1 $y1 $x2 $y2
+  if {$along eq "x"} {
+    set yc [expr {($y1 + $y2) / 2.0}]
+    set c1 [format %.3f [expr {$yc - 0.085}]]
+    set c2 [format %.3f [expr {$yc + 0.085}]]
+    rect ${diff}cont [expr {$x1 + $contact_inset}] $c1 [expr {$x2 - $contact_inset}] $c2
+    rect li [expr {$x1 + $li_inset}] $c1 [expr {$x2 - $li_inset}] $c2
+    rect mcon [expr {$x1 + $contact_inset}] $c1 [expr {$x2 - $contact_inset}] $c2
+  } else {
+    set xc [expr {($x1 + $x2) / 2.0}]
+    set c1 [format %.3f [expr {$xc - 0.085}]]
+    set c2 [format %.3f [expr {$xc + 0.085}]]
+    rect ${diff}cont $c1 [expr {$y1 + $contact_inset}] $c2 [expr {$y2 - $contact_inset}]
+    rect li $c1 [expr {$y1 + $li_inset}] $c2 [expr {$y2 - $li_inset}]
+    rect mcon $c1 [expr {$y1 + $contact_inset}] $c2 [expr {$y2 - $contact_inset}]
+  }
+}
+
 # port label on a metal rectangle of the top cell
 proc pin {name layer x1 y1 x2 y2} {
   box [um $x1] [um $y1] [um $x2] [um $y2]

@@ -5,17 +5,6 @@ proc draw_comparators {} {
   set via2 {met2 0.185 met3 0.25 via2 0.14}
   set via3 {met3 0.25 met4 0.2 via3 0.16}
 
-  # tap strip: diffusion, one long contact, li and mcon
-  set tap {{diff x1 y1 x2 y2} {
-    set yc [expr {($y1 + $y2) / 2.0}]
-    set c1 [format %.3f [expr {$yc - 0.085}]]
-    set c2 [format %.3f [expr {$yc + 0.085}]]
-    rect $diff $x1 $y1 $x2 $y2
-    rect li [expr {$x1 + 0.07}] $c1 [expr {$x2 - 0.07}] $c2
-    rect ${diff}cont [expr {$x1 + 0.15}] $c1 [expr {$x2 - 0.15}] $c2
-    rect mcon [expr {$x1 + 0.15}] $c1 [expr {$x2 - 0.15}] $c2
-  }}
-
   # matched row, slots 2 to 11, plain generator orientation
   set row {xon_in1 xon_in2 xoff_in1 xoff_in2 xoff_in3 xoff_in4 xoff_in5 xoff_in6 xoff_in7 xoff_in8}
   foreach name $row i {2 3 4 5 6 7 8 9 10 11} {
@@ -24,7 +13,7 @@ proc draw_comparators {} {
 
   # row body tap and its vss bar above the gates, the bar left open under the stage risers
   foreach {x1 x2} {19.5 20.55 21.15 23.03 23.55 40.2} {
-    apply $tap psubdiff $x1 18.85 $x2 19.3
+    tap_strip psubdiff $x1 18.85 $x2 19.3 x 0.15 0.07
   }
   rect psubdiff 20.5 18.85 21.2 19.3
   rect psubdiff 22.98 18.85 23.6 19.3
@@ -93,7 +82,7 @@ proc draw_comparators {} {
     rect met1 $x1 24.3 $x2 25.0
   }
   foreach {x1 x2} {1.3 17.05 23.7 29.7} {
-    apply $tap psubdiff $x1 24.62 $x2 25.05
+    tap_strip psubdiff $x1 24.62 $x2 25.05 x 0.15 0.07
   }
 
   # lower row: on sink, diode, load and first inverter, then the off loads sharing their drain
@@ -150,7 +139,7 @@ proc draw_comparators {} {
 
   # well tap and vdd bar above the row, fed from the plates between the holds
   rect nwell 12.08 27.9 22.6 29.45
-  apply $tap nsubdiff 12.4 28.75 22.3 29.2
+  tap_strip nsubdiff 12.4 28.75 22.3 29.2 x 0.15 0.07
   rect met1 12.3 28.75 23.01 29.2
   rect met1 14.58 25.695 15.37 27.695
   rect met1 20.885 27.69 21.115 28.75

@@ -31,15 +31,6 @@ proc draw_latch {} {
     rect mcon [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]
   }}
 
-  # tap along x, contacted to li and met1
-  set tap {{diff x1 y1 x2 y2} {
-    set yc [expr {($y1 + $y2) / 2.0}]
-    rect $diff $x1 $y1 $x2 $y2
-    rect ${diff}cont [expr {$x1 + 0.12}] [expr {$yc - 0.085}] [expr {$x2 - 0.12}] [expr {$yc + 0.085}]
-    rect li [expr {$x1 + 0.04}] [expr {$yc - 0.085}] [expr {$x2 - 0.04}] [expr {$yc + 0.085}]
-    rect mcon [expr {$x1 + 0.12}] [expr {$yc - 0.085}] [expr {$x2 - 0.12}] [expr {$yc + 0.085}]
-  }}
-
   # nor3 and reset inverter: nfets at y 30.25, pfets at y 32.55
   foreach {n p x} {xnor_n1 xnor_p1 33.55 xnor_n2 xnor_p2 35.0 xreset_n xreset_p 36.45 xnor_n3 xnor_p3 38.6} {
     apply $mos $n nfet_01v8 $x 30.25 0.42
@@ -74,12 +65,12 @@ proc draw_latch {} {
   # wells with their taps
   rect nwell 32.7 31.8 40.4 35.6
   rect nwell 32.7 41.45 40.4 44.2
-  apply $tap nsubdiff 39.4 34.4 40.2 35.2
+  tap_strip nsubdiff 39.4 34.4 40.2 35.2 x
   rect met1 39.45 34.65 40.15 34.95
   rect li 39.715 33.6 39.885 34.8
   apply $mc 39.8 33.6
-  apply $tap nsubdiff 34.2 43.35 36.4 43.95
-  apply $tap psubdiff 39.4 38.2 40.2 38.7
+  tap_strip nsubdiff 34.2 43.35 36.4 43.95 x
+  tap_strip psubdiff 39.4 38.2 40.2 38.7 x
 
   # vdd: rails, the riser between them, the top rail
   rect met1 32.95 33.45 40.3 33.75

@@ -5,15 +5,6 @@ proc draw_photoreceptor {} {
   set via2 {met2 0.19 met3 0.2 via2 0.14}
   set via3 {met3 0.22 met4 0.22 via3 0.16}
 
-  # tap strip along y, contacted up to met1
-  set tap {{diff x1 y1 x2 y2} {
-    set xc [expr {($x1 + $x2) / 2.0}]
-    rect $diff $x1 $y1 $x2 $y2
-    rect ${diff}cont [expr {$xc - 0.085}] [expr {$y1 + 0.12}] [expr {$xc + 0.085}] [expr {$y2 - 0.12}]
-    rect li [expr {$xc - 0.085}] [expr {$y1 + 0.04}] [expr {$xc + 0.085}] [expr {$y2 - 0.04}]
-    rect mcon [expr {$xc - 0.085}] [expr {$y1 + 0.12}] [expr {$xc + 0.085}] [expr {$y2 - 0.12}]
-  }}
-
   # capacitors: c_c and c_fe below, the hold mirrored so that its top plate leaves to the right
   device xcc sky130_fd_pr__cap_mim_m3_1 2.53 4.94 w 3 l 3
   device xcfe sky130_fd_pr__cap_mim_m3_1 10.18 4.1 w 6.2 l 6.2
@@ -44,7 +35,7 @@ proc draw_photoreceptor {} {
   rect nwell 6.2 0.815 9.3 9.9
   rect nwell 3.5 9.75 11.0 18.8
   rect nwell 10.5 11.6 12.9 13.0
-  apply $tap nsubdiff 8.83 12.8 9.17 14.0
+  tap_strip nsubdiff 8.83 12.8 9.17 14.0 y
 
   # pd: m1 source, m2 gate, c_c top plate, left edge
   rect met1 0 0.84 2.25 1.14
@@ -121,9 +112,9 @@ proc draw_photoreceptor {} {
   # vss: m2 and sink sources, taps, c_fe bottom plate
   rect met1 2.5 0.3 2.8 1.0
   rect met1 10.15 0.3 10.55 1.0
-  apply $tap psubdiff 3.2 0.85 3.6 1.45
+  tap_strip psubdiff 3.2 0.85 3.6 1.45 y
   rect met1 3.25 0.3 3.55 1.4
-  apply $tap psubdiff 11.05 0.85 11.45 1.45
+  tap_strip psubdiff 11.05 0.85 11.45 1.45 y
   rect met1 11.1 0.3 11.4 1.4
   via_stack 12.89 1.14 $via2
   via_stack 12.89 1.14 $via1
