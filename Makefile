@@ -13,10 +13,20 @@ PICTURE_PYTHON ?= $(PYTHON_EXE)
 
 export TMPDIR := /tmp
 
-.PHONY: all logic test signoff step corners mismatch ripple noise crossings \
-	layout extract picture model scurve budget datasheet check-corner
+# the model, budget and datasheet run in the project's own Python environment
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv logic test signoff step corners mismatch ripple noise crossings \
+	layout extract picture model scurve budget datasheet check-corner check-light
 
 all: logic
+
+venv: $(VENV)/bin/python
+
+$(VENV)/bin/python:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check pytest numpy scipy matplotlib
 
 # readout logic for the ngspice benches
 logic: build/logic/event_readout_cosim.vvp
@@ -91,8 +101,22 @@ extract: layout
 picture: layout
 	$(PICTURE_PYTHON) layout/picture.py build/layout/pixel.gds doc/pixel_layout.png
 
+# behavioural model: block runs, parameters and agreement at one corner, then its S-curve
+CORNER ?= tt
+MODEL_RUN = build/signoff/pixel.sim.model/spec/model/$(CORNER)
+model: check-corner venv
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+	@echo "parameters: $(MODEL_RUN)/parameters.json (block runs of the schematics)"
+
+IPH ?=
+check-light:
+	@test -n "$(IPH)" || { echo "IPH is not set: give the photocurrent, for example IPH=100p" >&2; exit 2; }
+
+scurve: check-corner check-light venv
+	@test -f $(MODEL_RUN)/parameters.json || \
+	  { echo "make scurve: no model parameters at $(CORNER), run make model CORNER=$(CORNER) first" >&2; exit 1; }
+	python3 model/scurve.py $(MODEL_RUN)/parameters.json --current $(IPH) --plot build/model/scurve_$(CORNER)_$(IPH).png
+
 # parts that come later
-model scurve:
-	@echo "make $@: the behavioural model (model/) is not built yet" >&2; exit 1
 budget datasheet:
 	@echo "make $@: the error budget and datasheet are not built yet" >&2; exit 1

@@ -1,23 +1,31 @@
 `timescale 1ns / 1ps
 
 module event_readout #(
-    parameter int MIN_HOLD_CYCLES = 600
+    parameter int MIN_HOLD_CYCLES = 600,
+    parameter int TICK_CYCLES     = 50
 ) (
     input  logic        clk,
     input  logic        rst,
     input  logic        req_on,
     input  logic        req_off,
     input  logic [15:0] refractory_cycles,
-    output logic        ack
+    output logic        ack,
+    output logic        event_valid,
+    input  logic        event_ready,
+    output logic        event_polarity,
+    output logic [15:0] event_timestamp
 );
 
   typedef enum logic [1:0] {
     IDLE,
+    WAIT,
     BUSY,
     HOLD
   } state_t;
 
   localparam logic [15:0] MinHold = 16'(MIN_HOLD_CYCLES);
+  localparam int TickWidth = (TICK_CYCLES > 1) ? $clog2(TICK_CYCLES) : 1;
+  localparam logic [TickWidth-1:0] TickLast = TickWidth'(TICK_CYCLES - 1);
 
   logic       reset_meta, reset_sync;
   logic [1:0] on_sync, off_sync;
@@ -25,6 +33,14 @@ module event_readout #(
   logic [15:0] hold_cycles;
   logic [15:0] count, count_next;
   state_t     state, state_next;
+
+  logic [TickWidth-1:0] prescaler;
+  logic        tick;
+  logic [15:0] timestamp;
+
+  logic        stamp_polarity;
+  logic [15:0] stamp_timestamp;
+  logic        capture, load, load_stamp, output_free;
 
   // reset asserts at once and releases on a clock edge
   always_ff @(posedge clk or posedge rst) begin
@@ -51,13 +67,47 @@ module event_readout #(
   assign request     = on_sync[1] | off_sync[1];
   assign hold_cycles = (refractory_cycles > MinHold) ? refractory_cycles : MinHold;
 
+  // timestamp counter
+  assign tick = (prescaler == TickLast);
+
+  always_ff @(posedge clk or posedge reset_sync) begin
+    if (reset_sync) begin
+      prescaler <= '0;
+      timestamp <= 16'd0;
+    end else begin
+      prescaler <= tick ? '0 : prescaler + 1'b1;
+      if (tick) timestamp <= timestamp + 16'd1;
+    end
+  end
+
   // handshake
+  assign output_free = !event_valid || event_ready;
+
   always_comb begin
     state_next = state;
     count_next = count;
+    capture    = 1'b0;
+    load       = 1'b0;
+    load_stamp = 1'b0;
     case (state)
       IDLE: begin
-        if (request) state_next = BUSY;
+        if (request) begin
+          if (output_free) begin
+            load       = 1'b1;
+            state_next = BUSY;
+          end else begin
+            capture    = 1'b1;
+            state_next = WAIT;
+          end
+        end
+      end
+      // ack stays low while the word is full, so the pixel keeps its request latched
+      WAIT: begin
+        if (output_free) begin
+          load       = 1'b1;
+          load_stamp = 1'b1;
+          state_next = BUSY;
+        end
       end
       BUSY: begin
         if (!request) begin
@@ -66,7 +116,7 @@ module event_readout #(
         end
       end
       HOLD: begin
-        // a request that rises while ack is still high is served again
+        // a request that rises while ack is still high belongs to the event being served
         if (request) begin
           state_next = BUSY;
         end else if (count + 16'd1 >= hold_cycles) begin
@@ -88,7 +138,32 @@ module event_readout #(
     end else begin
       state <= state_next;
       count <= count_next;
-      ack   <= (state_next != IDLE);
+      ack   <= (state_next == BUSY) || (state_next == HOLD);
+    end
+  end
+
+  // event word
+  always_ff @(posedge clk or posedge reset_sync) begin
+    if (reset_sync) begin
+      stamp_polarity  <= 1'b0;
+      stamp_timestamp <= 16'd0;
+    end else if (capture) begin
+      stamp_polarity  <= on_sync[1];
+      stamp_timestamp <= timestamp;
+    end
+  end
+
+  always_ff @(posedge clk or posedge reset_sync) begin
+    if (reset_sync) begin
+      event_valid     <= 1'b0;
+      event_polarity  <= 1'b0;
+      event_timestamp <= 16'd0;
+    end else if (load) begin
+      event_valid     <= 1'b1;
+      event_polarity  <= load_stamp ? stamp_polarity : on_sync[1];
+      event_timestamp <= load_stamp ? stamp_timestamp : timestamp;
+    end else if (event_ready) begin
+      event_valid <= 1'b0;
     end
   end
 

@@ -1,10 +1,11 @@
 `timescale 1ns / 1ps
 
-// The benches run a 5 MHz clock, so 60 cycles keep the 12 us minimum hold and
-// 100 cycles give a 20 us refractory period.
+// The benches run a 5 MHz clock, so 60 cycles keep the 12 us minimum hold,
+// 100 cycles give a 20 us refractory period and 5 cycles make the 1 us tick.
 module event_readout_cosim #(
     parameter int MIN_HOLD_CYCLES   = 60,
-    parameter int REFRACTORY_CYCLES = 100
+    parameter int REFRACTORY_CYCLES = 100,
+    parameter int TICK_CYCLES       = 5
 ) (
     input  logic [4:0] inputs,
     output logic [0:0] outputs
@@ -12,6 +13,8 @@ module event_readout_cosim #(
 
   logic clk, rst, req_on, req_off, hold_min, ack;
   logic [15:0] refractory_cycles;
+  logic event_valid, event_polarity;
+  logic [15:0] event_timestamp;
 
   // Icarus fills the vector from its top bit down in the order of the d_cosim
   // node list, so the instance must list [clk rst req_on req_off hold_min]
@@ -19,15 +22,22 @@ module event_readout_cosim #(
   assign {clk, rst, req_on, req_off, hold_min} = inputs;
   assign refractory_cycles = hold_min ? 16'd0 : 16'(REFRACTORY_CYCLES);
 
+  // the benches judge the pixel alone, so every word is taken at once and
+  // back-pressure never holds ack low
   event_readout #(
-      .MIN_HOLD_CYCLES(MIN_HOLD_CYCLES)
+      .MIN_HOLD_CYCLES(MIN_HOLD_CYCLES),
+      .TICK_CYCLES(TICK_CYCLES)
   ) readout (
       .clk(clk),
       .rst(rst),
       .req_on(req_on),
       .req_off(req_off),
       .refractory_cycles(refractory_cycles),
-      .ack(ack)
+      .ack(ack),
+      .event_valid(event_valid),
+      .event_ready(1'b1),
+      .event_polarity(event_polarity),
+      .event_timestamp(event_timestamp)
   );
 
   // d_cosim outputs start at zero, so ack leaves inverted and the instance

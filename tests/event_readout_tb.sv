@@ -3,6 +3,7 @@
 module event_readout_tb;
 
   localparam int MinHold = 600;
+  localparam int TickCycles = 50;
   localparam real Period = 20.0;
 
   logic        clk = 1'b0;
@@ -11,10 +12,15 @@ module event_readout_tb;
   logic        req_off = 1'b0;
   logic [15:0] refractory_cycles = 16'd0;
   logic        ack;
+  logic        event_valid;
+  logic        event_polarity;
+  logic [15:0] event_timestamp;
 
   int checks = 0;
   int errors = 0;
   bit armed = 1'b0;
+  int unsigned cycles = 0;
+  int unsigned release_edge = 0;
 
   event_readout #(.MIN_HOLD_CYCLES(MinHold)) dut (
       .clk(clk),
@@ -22,10 +28,15 @@ module event_readout_tb;
       .req_on(req_on),
       .req_off(req_off),
       .refractory_cycles(refractory_cycles),
-      .ack(ack)
+      .ack(ack),
+      .event_valid(event_valid),
+      .event_ready(1'b1),
+      .event_polarity(event_polarity),
+      .event_timestamp(event_timestamp)
   );
 
   always #(Period / 2) clk = ~clk;
+  always @(posedge clk) cycles++;
 
   task automatic check(input bit condition, input string message);
     checks++;
@@ -93,12 +104,29 @@ module event_readout_tb;
     check(!raised, {"ack rose with no request after ", what});
   endtask
 
+  // every word is taken at once, so it is valid on the edge that raises ack alone
+  task automatic expect_word(input bit polarity, input int unsigned rise_edge, input string what);
+    int unsigned stamp;
+    stamp = ((rise_edge - release_edge) / TickCycles) % 65536;
+    check(event_valid === 1'b1, {what, ": no word with ack"});
+    check(event_polarity === polarity, {what, ": wrong polarity"});
+    check(event_timestamp === 16'(stamp),
+          $sformatf("%s: timestamp %0d, expected %0d", what, event_timestamp, stamp));
+    @(posedge clk);
+    #1;
+    check(event_valid === 1'b0, {what, ": word still valid after it was taken"});
+  endtask
+
   task automatic handshake(input bit on, input bit off, input int high_cycles, input int hold,
                            input string what);
+    int unsigned rise_edge;
     settle_after_edge();
     req_on  = on;
     req_off = off;
+    rise_edge = cycles;
     expect_rise(what);
+    expect_word(on, rise_edge, what);
+    high_cycles--;
     expect_high_for(high_cycles, what);
     settle_after_edge();
     req_on  = 1'b0;
@@ -120,8 +148,10 @@ module event_readout_tb;
     #1;
     armed = 1'b1;
     check(ack === 1'b1, "ack low during reset");
+    check(event_valid === 1'b0, "a word is valid during reset");
     settle_after_edge();
     rst = 1'b0;
+    release_edge = cycles;
     edges_until_ack(1'b0, MinHold + 10, edges);
     check(edges == MinHold + 2,
           $sformatf("reset release: ack fell after %0d edges, expected %0d", edges, MinHold + 2));

@@ -34,8 +34,19 @@ def test_mismatch_needs_a_seed():
     assert "SEED is not set" in output
 
 
+def test_model_refuses_an_unknown_corner():
+    status, output = make("model", "CORNER=nokit")
+    assert status != 0
+    assert "CORNER=nokit is not a corner of this design" in output
+
+
+def test_scurve_needs_a_light():
+    status, output = make("scurve", "CORNER=tt")
+    assert status != 0
+    assert "IPH is not set" in output
+
+
 @pytest.mark.parametrize("target, part", [
-    ("model", "model"), ("scurve", "model"),
     ("budget", "budget"), ("datasheet", "datasheet"),
 ])
 def test_later_parts_stop_with_a_message(target, part):
