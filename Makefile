@@ -18,7 +18,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all venv logic test signoff step corners mismatch ripple noise crossings \
-	layout extract picture model scurve budget datasheet check-corner check-light
+	layout extract picture model scurve flow budget datasheet check-corner check-light
 
 all: logic
 
@@ -116,6 +116,10 @@ scurve: check-corner check-light venv
 	@test -f $(MODEL_RUN)/parameters.json || \
 	  { echo "make scurve: no model parameters at $(CORNER), run make model CORNER=$(CORNER) first" >&2; exit 1; }
 	python3 model/scurve.py $(MODEL_RUN)/parameters.json --current $(IPH) --plot build/model/scurve_$(CORNER)_$(IPH).png
+
+# readout logic through the stock OpenROAD flow, in build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 # parts that come later
 budget datasheet:

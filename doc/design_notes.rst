@@ -302,3 +302,63 @@ to the end of its strip to 0.053 fF; the latch's reset_b route adds 0.005 fF in 
 pixel. The rest is the dummy's gate at the least spacing from vx, which is what cancels
 the switch's charge, so the row stays open with its figure. The release step that this
 coupling feeds is 3.9 mV at ff against 7.4 mV.
+
+Reset noise counted the follower twice
+--------------------------------------
+
+The first reset_noise deck drove vsf through the follower and read 0.40 mV rms on vx in
+reset at tt, where kT over the 430 fF of the reset node gives about 0.1 mV. Most of it
+was the follower's own noise coupled through C1, which the noise bench's figure at vsf
+already holds. The deck now holds vsf with an ideal source, so vx carries the
+differencer's own noise alone and reads 0.16 mV at tt.
+
+Readout logic bench too slow for CI
+-----------------------------------
+
+The first logic_bench ran 2,000 events in 2 minutes 16 seconds. Icarus on these machines
+spends about a microsecond on each operation, and the bench ran its model, its checks, a
+poll of ack and a random draw for event_ready on every cycle of each 600-cycle hold. The
+pixel and consumer now wait on ack and on delays instead of polling, event_ready toggles
+in random runs, and the run is 400 events with a 2-cycle timestamp tick, so that it still
+crosses the wrap. It takes about 8 s.
+
+Follower slope read from the wrong operating point
+--------------------------------------------------
+
+The model's first follower run read a slope factor of 0.25 and a load of 24 pF. Its first
+operating point came from the deck's default vfe of 0.95 V and its second from the level at
+1 nA, so the 20 mV step was 97 mV. With that slope the front end's noise passed to vsf
+came out larger than the whole noise at vsf, and left a negative variance for the
+follower's own noise. Both points now come from the photoreceptor run's vfe at 1 nA, the
+slope factor reads 1.21 at tt, and the follower's own noise is 0.52 mV rms.
+
+Comparator delays did not fit a pure exponential stage
+------------------------------------------------------
+
+The first comparator law charged the stage with the load current against the input's
+exponential current alone, and could not fit the block run: 19.4 us at 3 mV beyond the ON
+trip against 3.8 us at 60 mV at tt, where that law asks for a ratio above ten. The input
+current also rises with its drain voltage as the stage climbs, so near the trip the stage
+settles toward its switching level instead of crossing it. The law now carries that
+drain factor, with the inputs' slope factor taken from M6, which is the same unit device.
+It fits the four delays of each path within 1% at tt.
+
+Readout logic's pin left beside a power strap
+---------------------------------------------
+
+The first run of the readout logic through the stock flow still had two met3 spacing
+violations between the pin refractory_cycles[13] and VSS after 20 detailed-route
+iterations, and it was stopped there. At 40% utilisation the core is about 68 um wide,
+so the third met4 strap of the power grid fell on the core's right edge, and its via
+stack sat beside a pin that the placer had put on the die's edge. flow/config.mk now
+sets a core margin of 4 um, and the detailed route finishes with no violation.
+
+Threshold window fixed in the deck
+----------------------------------
+
+The threshold deck declared t_judge but ran and judged every trial to a fixed 115 us, so
+a sweep with a longer window changed nothing, and its search stopped at 64% contrast,
+below the ON threshold at 20 pA and ff, where the kit photodiode's own current sits on top
+of the light. The deck now reads its window and the top of its search (contrast_top) from
+two source nodes after one operating point. At its defaults it gives the same figures as
+before, 18.59% and 20.97% at tt on the extracted pixel.

@@ -249,8 +249,8 @@ def noise(runner, found):
     sf_time = noise_time(sf[:, 0], sf[:, 1], values["sf_total"])
 
     # the follower passes the front end's noise through its own pole, and the rest of the
-    # variance at vsf is its own; where the front end's share is all of it (flicker below
-    # the band raises the total at vfe), the follower adds none
+    # variance at vsf is its own; where that one-pole share covers all of it, the follower
+    # adds none
     passed = (values["fe_total"] / found["follower_zeta"]) ** 2 * fe_time / (fe_time + sf_time)
     own = max(values["sf_total"] ** 2 - passed, 0.0)
     return dict(noise_current=100e-12, fe_noise=values["fe_total"], fe_noise_time=fe_time,

@@ -45,7 +45,7 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("parameters", type=pathlib.Path, help="the model's parameter file of one corner")
     parser.add_argument("--current", type=parse_current, default=100e-12, help="photocurrent before the step")
-    parser.add_argument("--trials", type=int, default=200)
+    parser.add_argument("--trials", type=int, default=100)
     parser.add_argument("--plot", type=pathlib.Path)
     options = parser.parse_args(arguments)
 

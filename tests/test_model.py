@@ -228,3 +228,17 @@ def test_bench_fails_without_its_netlist(tmp_path):
                            "--vdd", "1.8", "--temperature", "27"], capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
     assert "does not exist" in done.stderr
+
+
+def test_leak_current_fires_at_its_drift(p):
+    # 10 pA out of vx ramps vdiff up at I/C2 in closed loop, so OFF fires once the ramp has
+    # covered the distance from the released level to the OFF trip
+    leaky = parameter_file.Parameters(p, leak_current=-10e-12)
+    drift = 10e-12 / p.feedback_capacitance
+    expected = (p.off_trip - p.release_step) / drift
+    time, polarity = pixel.simulate(leaky, lambda t: 1e-9, 1.5 * expected, dt=20e-9)
+    assert polarity[0] == pixel.OFF
+    assert time[0] == pytest.approx(expected, rel=0.1)
+    leaky = parameter_file.Parameters(p, leak_current=10e-12)
+    _, polarity = pixel.simulate(leaky, lambda t: 1e-9, 1.5 * expected, dt=20e-9)
+    assert polarity[0] == pixel.ON
