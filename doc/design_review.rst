@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who had only the requireme
 the plan, and who worked concrete cases through it by reading and arithmetic. After the
 first cut was simulated, its leak, power and layout plan were reviewed again in the same
 way (cases 13 to 17), and the first cut itself was measured against the rows it lacked
-(repairs R1 to R5). A reading of the plan and the specification added case 18. The tables
+(repairs R1 to R5). A reading of the plan and the specification added case 18. The readout
+logic's event word and the behavioural model were reviewed in the same way once built,
+with short runs of the logic in Icarus and of the model in Python (cases 19 to 26). The tables
 keep every fault that was shown, its severity, the fix, and the row or run that covers it.
 Rows named here are rows of ``signoff/pixel.toml`` unless marked otherwise; their current
 figures are in the README.
@@ -25,8 +27,7 @@ figures are in the README.
      - blocks
      - The model integrates the differencer, comparators and latch delay, with their
        parameters taken from block runs at the same corner.
-     - model_latency_low, model_latency_high (the model is not built yet and both rows
-       are pending)
+     - model_latency_low, model_latency_high
    * - 2
      - One current ratio of 13 for both comparators puts ON at 20% but OFF at 16.7%, and
        reset injection toward OFF takes it to the 15% floor.
@@ -229,3 +230,84 @@ Found while designing
        every mismatch sample. It reads exactly 0 in all 90 samples. A copy of one sample's
        deck run by hand, with the sample's seed option taken out and a new seed set before
        each reset, read 8.4 mV.
+
+Third round: the event word and the model
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - An ON event is served and req_on falls; req_off rises one or two clock edges before
+       ack falls, while ack is still high. The synchroniser passes it on only after the
+       hold has ended, so the logic takes it for a new event and sends a second word
+       (polarity OFF, timestamp 25) for a request that carries no contrast.
+     - high
+     - For as many cycles after ack falls as a request takes through the synchroniser, a
+       request returns the logic to its hold without a word, as a request during the hold
+       does. A real event cannot arrive that soon, because vdiff must first move by the
+       threshold.
+     - logic_bench, with requests in the last edges of the hold and just after ack falls
+   * - 20
+     - At steady 100 pA the model's noise at vsf read 0.87 mV to 0.89 mV rms against
+       0.74 mV from the .noise run at tt, 18% to 21% high. The share of vfe's noise passed
+       to vsf took the whole vsf spectrum's time constant (4.4 us) as the follower's pole,
+       where the model's own follower pole is 0.19 us, so the follower's own noise was
+       counted too large.
+     - high
+     - The share passed uses the model's own follower pole, and the follower's own noise
+       makes up only the rest of the .noise variance (none at tt). The parameter file
+       carries the .noise figure at vsf.
+     - test_model: the model's rms at vsf within 10% of the .noise figure (2.5% low at tt)
+   * - 21
+     - The closed-form event time counted the ON trip from vdiff's reset level, not from
+       the level that the release leaves (4.8 mV lower at tt). Its limit read 21.2%
+       against the full model's 20.1%, and steps of 20.5% and 21% had no event in the
+       closed form but fired in the model.
+     - medium
+     - The limit counts from the released level.
+     - test_model: the full model fires 3% above the closed form's limit and not 3% below,
+       for both polarities
+   * - 22
+     - The closed form given the OFF trip and a falling step returned -0.35 us, because it
+       took the ON form of the limit for both signs.
+     - low
+     - The limit carries the sign of its trip, and the closed form takes the OFF trip for a
+       falling step.
+     - test_model: closed form against Eq. 5 integrated for a falling step
+   * - 23
+     - The differencer's extraction set C_T from vx's jump as C1 / C_T, but vdiff moves in
+       the same instant, so the model's own equations jump by C1 / (C_T - C2^2 / (C2 + C_d)).
+       A round trip through the model read C_T 0.84% low.
+     - low
+     - The extraction solves the jump with vdiff's load.
+     - the model bench's agreement rows
+   * - 24
+     - The plan's reset time constant of about 3 us at tt reads 3.6 us from the model's
+       parameters and 3.8 us to 4.2 us from comparator_trip, so three of them take up to
+       12.5 us (ss) against the 12 us minimum hold.
+     - medium
+     - None in the logic. The differencer is in reset from the moment a request rises,
+       before the 12 us hold starts at the request's fall, and the function bench's case
+       at the minimum refractory period has no false event at any corner.
+     - function (its case at the minimum refractory period), release_step; the model bench
+       prints reset_tau_us
+   * - 25
+     - The plan's latency budget of 4.8 us at tt and closed-loop time constant of about
+       7 us read 8.3 us and 10.1 us from the model and 8.3 us on the drawn pixel.
+     - medium
+     - None. The row is 20 us, and the figures in the README and datasheet come from the
+       runs.
+     - latency, model_latency_high; the model bench prints closed_tau_us
+   * - 26
+     - A comment in the model's tests gave the time constant at 1.01 nA as 0.46 us, where
+       the value it asserts is 0.92 us.
+     - low
+     - The comment was corrected.
+     - none needed

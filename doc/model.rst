@@ -52,9 +52,12 @@ Noise is added at vfe and at vsf as AR(1) processes, X(n) = X(n-1) + (e(n) - X(n
 .noise run. The front end's time constant scales as 1/I_PD from its value at 100 pA.
 
 The closed-form event time is Eq. 27, t = tau ln(C (1 + C_inf) / (C - C_inf)), with tau of
-Eq. 10 at the light after the step and C_inf = exp(V_trip zeta_sf / (G V_fe)) - 1, where
-V_fe = A zeta V_T / (zeta + A) is vfe per e-fold of current. It holds for steps that are
-slow against the follower and the differencer, and the tests hold it against Eq. 5 alone.
+Eq. 10 at the light after the step and C_inf = exp(-V_trip zeta_sf / (G V_fe)) - 1, where
+V_fe = A zeta V_T / (zeta + A) is vfe per e-fold of current and V_trip is the trip's
+distance from the level that the release leaves at vdiff, negative for ON. C_inf is
+negative for the OFF trip, where the same form holds for falling steps. It gives the event
+time of steps that are slow against the follower and the differencer, and the tests hold
+it against Eq. 5 alone and its limit against the full model.
 
 Parameters
 ----------
@@ -92,9 +95,9 @@ writes parameters.json in its run folder.
        to the request from steps 3, 8, 20 and 60 mV beyond each trip
    * - noise at vfe and vsf
      - .noise from 10 Hz to 10 MHz at 100 pA with the photocurrent's shot noise added;
-       each time constant is S(0) / (4 sigma^2), with S(0) the median density from 300 Hz
-       to 3 kHz, and the follower adds the part of vsf's variance that vfe's noise does
-       not bring through the follower's pole
+       vfe's time constant is S(0) / (4 sigma^2), with S(0) the median density from 300 Hz
+       to 3 kHz; the follower adds the part of vsf's variance that vfe's noise does not
+       bring through the model's own follower pole, C_LSF V_T / I_BSF, behind that pole
 
 The parameter file is refused when a value is missing, unknown, not a finite number, of the
 wrong sign, or when the ON trip does not lie below the reset level and the OFF trip above it.
@@ -105,7 +108,9 @@ Agreement
 The same bench runs the whole drawn pixel (its extraction) for steps from 100 pA to 200 pA
 and from 1 nA to 2 nA, released 10 us before the step as the latency bench is, and the
 model for the same steps. It prints the magnitude of the model's error against the
-transistors (error_low_pct, error_high_pct), which must stay within 20% at every corner.
+transistors (error_low_pct, error_high_pct), which must stay within 20% at every corner,
+with the closed-form time of the 1 nA to 2 nA step and the differencer's closed-loop and
+reset time constants and the follower's.
 
 `make model CORNER=tt` runs the bench at one corner, and `make scurve IPH=100p` runs 100
 noisy trials a contrast around the threshold at that light and prints and plots the share

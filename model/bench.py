@@ -59,6 +59,8 @@ def main(arguments=None):
         print(f"model_{name}_us = {latency[0] * 1e6:.4g}")
         print(f"error_{name}_pct = {agreement(latency[0], transistors):.4g}")
     print(f"closed_form_high_us = {pixel.event_time_closed_form(p, *STEPS['high']) * 1e6:.4g}")
+    for name, value in pixel.time_constants(p).items():
+        print(f"{name}_tau_us = {value * 1e6:.4g}")
     print(f"model_run_s = {time.time() - started:.1f}")
 
 

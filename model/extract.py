@@ -158,10 +158,15 @@ def differencer(runner, vt, vsf_rest):
     feedback = -2e-12 / added
     leak_current = -leak["leak_drift"] * feedback
 
+    # at the step vx and vdiff share the charge that C1 brings, so the jump is
+    # C1 / (C_T - C2^2 / (C2 + C_d)), with C_d = C_L - C2 (1 - C2 / C_T) the load of vdiff
     input_capacitance = gain * feedback
-    vx_capacitance = input_capacitance / share
     transconductance = current / (zeta * vt)
-    load = tau * transconductance * feedback / vx_capacitance
+    vx_capacitance = input_capacitance / share
+    for _ in range(50):
+        load = tau * transconductance * feedback / vx_capacitance
+        own_load = load - feedback * (1 - feedback / vx_capacitance)
+        vx_capacitance = input_capacitance / share + feedback ** 2 / (feedback + own_load)
     found = dict(differencer_current=current, differencer_zeta=zeta, input_capacitance=input_capacitance,
                  feedback_capacitance=feedback, vx_capacitance=vx_capacitance, differencer_load=load,
                  leak_current=leak_current, release_step=release_step)
@@ -240,21 +245,22 @@ def comparators(runner, vt, reset_level, zeta):
                 off_latch_delay=off_latch)
 
 
-def noise(runner, found):
+def noise(runner, found, vt):
     """AR(1) noise at vfe and at vsf whose variance and time constants match the .noise run."""
     values = runner.run("noise", "noise", ["fe_total", "sf_total"])
     fe = read_columns(runner.folder / "noise_fe.txt", 1)
-    sf = read_columns(runner.folder / "noise_sf.txt", 1)
     fe_time = noise_time(fe[:, 0], fe[:, 1], values["fe_total"])
-    sf_time = noise_time(sf[:, 0], sf[:, 1], values["sf_total"])
 
-    # the follower passes the front end's noise through its own pole, and the rest of the
-    # variance at vsf is its own; where that one-pole share covers all of it, the follower
-    # adds none
-    passed = (values["fe_total"] / found["follower_zeta"]) ** 2 * fe_time / (fe_time + sf_time)
+    # the model's follower passes vfe's noise through its own pole, C_LSF V_T / I_BSF with vx
+    # floating; what is left of the variance at vsf is the follower's own, behind the same
+    # pole (Eq. 18), and none where vfe's share covers it
+    c1, ct = found["input_capacitance"], found["vx_capacitance"]
+    load = found["follower_capacitance"] + c1 * (1 - c1 / ct)
+    follower_time = load * vt / found["follower_current"]
+    passed = (values["fe_total"] / found["follower_zeta"]) ** 2 * fe_time / (fe_time + follower_time)
     own = max(values["sf_total"] ** 2 - passed, 0.0)
-    return dict(noise_current=100e-12, fe_noise=values["fe_total"], fe_noise_time=fe_time,
-                sf_noise=math.sqrt(own), sf_noise_time=sf_time)
+    return dict(noise_current=100e-12, vsf_noise=values["sf_total"], fe_noise=values["fe_total"],
+                fe_noise_time=fe_time, sf_noise=math.sqrt(own), sf_noise_time=follower_time)
 
 
 def extract(runner, corner, vdd, temperature):
@@ -271,5 +277,5 @@ def extract(runner, corner, vdd, temperature):
     found.update(back)
     found.update(follower(vt, follower_values, follower_step, back))
     found.update(comparators(runner, vt, reset_level, back["differencer_zeta"]))
-    found.update(noise(runner, found))
+    found.update(noise(runner, found, vt))
     return parameter_file.check(found)

@@ -35,6 +35,7 @@ FIELDS = {
     "off_slew_time": ("s", +1),
     "off_latch_delay": ("s", +1),
     "noise_current": ("A", +1),
+    "vsf_noise": ("V", +1),
     "fe_noise": ("V", +1),
     "fe_noise_time": ("s", +1),
     "sf_noise": ("V", 2),

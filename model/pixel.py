@@ -46,19 +46,24 @@ def photoreceptor_rate(p, change, current, settled_current):
 
 
 def contrast_limit(p, trip):
-    """C_inf, the contrast that just reaches a trip level at vdiff, for steps slow against the
-    differencer. The trip is referred to vfe through the follower (1/zeta_sf) and the gain G."""
-    at_vfe = abs(trip) * p.follower_zeta / p.gain
+    """C_inf, the contrast whose settled step just takes vdiff from its released level to a
+    trip level; vdiff moves G / zeta_sf times vfe against its sign, so it is negative for
+    the OFF trip. The closed form holds for steps slow against the follower and the
+    differencer."""
+    at_vfe = -(trip - p.release_step) * p.follower_zeta / p.gain
     return math.exp(at_vfe / p.front_slope) - 1.0
 
 
 def event_time_closed_form(p, current0, current1, trip=None):
-    """t_event = tau ln(C (1 + C_inf) / (C - C_inf)) (Eq. 27), photocurrents with dark current."""
+    """t_event = tau ln(C (1 + C_inf) / (C - C_inf)) (Eq. 27), with the dark current in both
+    photocurrents; ON steps take the ON trip and OFF steps the OFF trip by default."""
     total0 = current0 + p.dark_current
     total1 = current1 + p.dark_current
     contrast = (total1 - total0) / total0
-    limit = contrast_limit(p, p.on_trip if trip is None else trip)
-    if abs(contrast) <= limit:
+    if trip is None:
+        trip = p.on_trip if contrast > 0 else p.off_trip
+    limit = contrast_limit(p, trip)
+    if contrast * limit <= 0 or abs(contrast) <= abs(limit):
         return math.inf
     tau = step_time_constant(p, total1)
     return tau * math.log(contrast * (1 + limit) / (contrast - limit))
@@ -71,13 +76,14 @@ def photocurrent_step(current0, current1, t_step, rise=100e-9):
     return photocurrent
 
 
-def simulate(p, photocurrent, stop, dt=2e-9, trials=1, rng=None, settled=None, record=None):
+def simulate(p, photocurrent, stop, dt=2e-9, trials=1, rng=None, settled=None, record=None, record_every=1):
     """Integrates the armed pixel from a release at t = 0 to `stop`, and returns each trial's
     first event as (time, polarity), with time nan and polarity NONE where none fires.
 
     `photocurrent(t)` gives the light; the pixel starts settled at `settled` (default: the
     light at t = 0). With `rng`, AR(1) noise is added at vfe and at vsf. `record`, a list,
-    receives (t, vfe, vsf, vdiff) of the first trial at every step."""
+    receives (t, vfe, vsf, vdiff) of every trial, noise included, every `record_every`
+    steps."""
     vt = p.thermal_voltage
     settled_light = photocurrent(0.0) if settled is None else settled
     settled_total = settled_light + p.dark_current
@@ -142,8 +148,8 @@ def simulate(p, photocurrent, stop, dt=2e-9, trials=1, rng=None, settled=None, r
         polarity[fired_on] = ON
         polarity[fired_off] = OFF
 
-        if record is not None:
-            record.append((t, vfe[0], vsf[0], vdiff[0]))
+        if record is not None and step % record_every == 0:
+            record.append((t, fe_noisy.copy(), sf_noisy.copy(), vdiff.copy()))
         if not waiting.any():
             break
 
@@ -157,6 +163,17 @@ def simulate(p, photocurrent, stop, dt=2e-9, trials=1, rng=None, settled=None, r
                 noise_sf = ar1_step(noise_sf, p.sf_noise, p.sf_noise_time, dt, rng)
 
     return time, polarity
+
+
+def time_constants(p):
+    """The differencer's closed-loop and reset time constants, and the follower's own."""
+    c1, c2, ct = p.input_capacitance, p.feedback_capacitance, p.vx_capacitance
+    transconductance = p.differencer_current / (p.differencer_zeta * p.thermal_voltage)
+    own_load = p.differencer_load - c2 * (1 - c2 / ct)
+    follower_load = p.follower_capacitance + c1 * (1 - c1 / ct)
+    return dict(closed=p.differencer_load * ct / (transconductance * c2),
+                reset=(ct - c2 + own_load) / transconductance,
+                follower=follower_load * p.thermal_voltage / p.follower_current)
 
 
 def fe_noise_time(p, total):
@@ -176,16 +193,18 @@ def step_latency(p, current0, current1, release=5e-6, t_step=15e-6, window=200e-
 def photoreceptor_event_time(p, current0, current1, trip=None, dt=1e-10):
     """Eq. 5 alone, integrated by forward Euler from the settled level until vfe reaches the
     level that maps to the trip at vdiff; the integrated counterpart of Eq. 27."""
-    limit = contrast_limit(p, p.on_trip if trip is None else trip)
-    target = p.front_slope * math.log(1 + limit)
     total0 = current0 + p.dark_current
     total1 = current1 + p.dark_current
+    if trip is None:
+        trip = p.on_trip if total1 > total0 else p.off_trip
+    target = p.front_slope * math.log(1 + contrast_limit(p, trip))
     steady = p.front_slope * math.log(total1 / total0)
-    if steady <= target:
+    if steady * target <= 0 or abs(steady) <= abs(target):
         return math.inf
+    direction = 1.0 if target > 0 else -1.0
     change = 0.0
     t = 0.0
-    while change < target:
+    while direction * (change - target) < 0:
         change += dt * float(photoreceptor_rate(p, change, total1, total0))
         t += dt
     return t

@@ -50,6 +50,16 @@ def test_ar1_stationary_variance_and_correlation():
     assert correlation == pytest.approx(1 - dt / tau, abs=0.002)
 
 
+def test_model_noise_at_vsf_matches_the_noise_run(p):
+    # the model at steady light, noise at vfe through its follower and the follower's own,
+    # against the .noise figure at vsf that the parameter file carries
+    record = []
+    pixel.simulate(p, lambda t: 100e-12, 40e-6, dt=5e-9, trials=400, rng=np.random.default_rng(11),
+                   record=record, record_every=200)
+    samples = np.concatenate([vsf for t, _, vsf, _ in record if t >= 10e-6])
+    assert np.sqrt(np.mean(samples ** 2)) == pytest.approx(p.vsf_noise, rel=0.1)
+
+
 def test_ar1_needs_a_step_below_its_time_constant():
     with pytest.raises(ValueError):
         pixel.ar1_drive(1e-3, 1e-6, 2e-6)
@@ -68,21 +78,37 @@ def test_step_time_constant_within_2_percent(p):
         change += dt * float(pixel.photoreceptor_rate(p, change, total1, total0))
         t += dt
     assert t == pytest.approx(tau, rel=0.02)
-    # Eq. 10 against the parameter file: about 0.46 us at 1 nA with C_C = 26 fF at tt
+    # Eq. 10 against the parameter file: about 0.92 us at 1.01 nA with C_C = 26 fF at tt
     assert tau == pytest.approx(1.362 * 0.025852 * 26.42e-15 / 1.01e-9 * (350.5 / 350.9), rel=0.01)
 
 
-@pytest.mark.parametrize("current0", [100e-12, 1e-9])
-def test_closed_form_event_time_matches_the_integrated_one(p, current0):
-    closed = pixel.event_time_closed_form(p, current0, 2 * current0)
-    integrated = pixel.photoreceptor_event_time(p, current0, 2 * current0, dt=closed / 20000)
-    assert math.isfinite(closed)
+@pytest.mark.parametrize("current0, current1", [(100e-12, 200e-12), (1e-9, 2e-9), (1e-9, 0.5e-9)])
+def test_closed_form_event_time_matches_the_integrated_one(p, current0, current1):
+    closed = pixel.event_time_closed_form(p, current0, current1)
+    integrated = pixel.photoreceptor_event_time(p, current0, current1, dt=closed / 20000)
+    assert 0 < closed < math.inf
     assert integrated == pytest.approx(closed, rel=0.005)
 
 
-def test_closed_form_has_no_event_below_its_contrast(p):
+def test_closed_form_limits_have_the_sign_of_their_step(p):
+    assert pixel.contrast_limit(p, p.on_trip) > 0 > pixel.contrast_limit(p, p.off_trip)
     limit = pixel.contrast_limit(p, p.on_trip)
     assert pixel.event_time_closed_form(p, 1e-9, 1e-9 * (1 + 0.9 * limit)) == math.inf
+    assert pixel.event_time_closed_form(p, 1e-9, 0.5e-9, trip=p.on_trip) == math.inf
+
+
+@pytest.mark.parametrize("trip", ["on_trip", "off_trip"])
+def test_slow_steps_fire_the_full_model_at_the_closed_form_limit(p, trip):
+    # a step 3% beyond the closed form's limit fires within 300 us, 3% short of it never
+    limit = pixel.contrast_limit(p, p[trip])
+    outcomes = []
+    for share in (1.03, 0.97):
+        # the limit is on the whole photodiode current, dark current included
+        current1 = 1e-9 * (1 + share * limit) + p.dark_current * share * limit
+        _, polarity = pixel.step_latency(p, 1e-9, current1, window=300e-6, dt=5e-9)
+        outcomes.append(polarity[0])
+    expected = pixel.ON if trip == "on_trip" else pixel.OFF
+    assert outcomes == [expected, pixel.NONE]
 
 
 # polarity

@@ -47,7 +47,5 @@ wrdata @DIR@/noise_fe.txt onoise_spectrum
 noise v(vsf) iph dec 20 10 10meg
 let sf_total = onoise_total
 print sf_total
-setplot previous
-wrdata @DIR@/noise_sf.txt onoise_spectrum
 .endc
 .end
