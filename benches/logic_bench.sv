@@ -46,6 +46,9 @@ module logic_bench #(
 
   always #(Period / 2) clk = ~clk;
 
+  // words the pixel raised, in order, as {polarity, timestamp}
+  bit [16:0] expected_words[$];
+
   // results and coverage
   int unsigned checks = 0;
   int unsigned failures = 0;
@@ -56,6 +59,9 @@ module logic_bench #(
   int unsigned both_events = 0;
   int unsigned staggered_events = 0;
   int unsigned hold_requests = 0;
+  int unsigned late_requests[1:3] = '{0, 0, 0};
+  int unsigned window_requests = 0;
+  int unsigned early_events = 0;
   int unsigned waits = 0;
   int unsigned late_loads = 0;
   int unsigned holds_at_minimum = 0;
@@ -94,11 +100,34 @@ module logic_bench #(
   int unsigned release_edge = 0;
   bit running = 1'b0;
   bit draining = 1'b0;
+  bit setting_frozen = 1'b0;
+
+  // clock edges that have seen ack low since it last fell
+  int unsigned ack_low_edges = 0;
 
   always @(posedge clk) begin
     cycles++;
     edge_time = $realtime;
+    if (ack === 1'b0) ack_low_edges++;
+    else ack_low_edges = 0;
   end
+
+  function bit [15:0] stamp_now();
+    return 16'(((cycles - release_edge) / TICK_CYCLES) % 65536);
+  endfunction
+
+  // The pixel's side of the rule. A request that rises from both low is a new event only
+  // when ack is low and a clock edge has passed since it fell.
+  bit new_event = 1'b0;
+
+  task automatic raise(input bit on, input bit off);
+    if (!req_on && !req_off) begin
+      new_event = (ack === 1'b0 && ack_low_edges > 0);
+      if (new_event) expected_words.push_back({on, stamp_now()});
+    end
+    if (on) req_on = 1'b1;
+    if (off) req_off = 1'b1;
+  endtask
 
   // reference model
   bit          model_ack;
@@ -131,7 +160,9 @@ module logic_bench #(
   endfunction
 
   // One clock edge of the documented behaviour, from the inputs as they stood before it.
-  // The word is {polarity, timestamp}.
+  // A request is taken on the third edge after its pin rises. Whether it gives a word follows
+  // from when the pixel raised it against ack, not from the model's state. The word is
+  // {polarity, timestamp}.
   function void model_edge();
     bit seen, free;
     int unsigned hold;
@@ -156,6 +187,9 @@ module logic_bench #(
         model_serving   = 1'b0;
         model_hold_done = 0;
       end
+    end else if (seen && !model_waiting && !new_event) begin
+      model_ack     = 1'b1;
+      model_serving = 1'b1;
     end else if (model_waiting || seen) begin
       if (!model_waiting) model_wait_word = {model_on_history[1], model_now()};
       if (free) begin
@@ -178,9 +212,6 @@ module logic_bench #(
 
   always @(posedge rst) model_reset();
 
-  // words the pixel raised, in order, as {polarity, timestamp}
-  bit [16:0] expected_words[$];
-
   // checks on every edge, from the values before the edge
   bit          last_ack = 1'b1;
   bit          held = 1'b0;
@@ -188,6 +219,8 @@ module logic_bench #(
   bit   [16:0] expected;
   bit   [15:0] last_timestamp = 16'd0;
   int unsigned quiet_edges = 0;
+  int unsigned quiet_before_rise = 0;
+  int unsigned high_edges = 0;
 
   always @(posedge clk) begin
     if (running) begin
@@ -225,12 +258,28 @@ module logic_bench #(
         last_timestamp = event_timestamp;
       end
 
-      // refractory minimum at the pins
-      if (last_ack && ack !== 1'b1)
-        expect_that(quiet_edges >= MinHold,
-                    $sformatf("ack fell %0d edges after the requests fell", quiet_edges));
-      if (req_on || req_off || ack !== 1'b1) quiet_edges = 0;
-      else quiet_edges++;
+      // Refractory minimum at the pins. A request that rose on the last two edges of the
+      // hold is still in the synchroniser when ack falls, so it is judged from its rise.
+      if (last_ack && ack !== 1'b1) begin
+        if (high_edges > 0)
+          expect_that(high_edges <= 2 && quiet_before_rise >= MinHold,
+                      $sformatf("ack fell %0d edges after a request rose, %0d after the last fall",
+                                high_edges, quiet_before_rise));
+        else
+          expect_that(quiet_edges >= MinHold,
+                      $sformatf("ack fell %0d edges after the requests fell", quiet_edges));
+      end
+      if (ack !== 1'b1) begin
+        quiet_edges = 0;
+        high_edges  = 0;
+      end else if (req_on || req_off) begin
+        if (high_edges == 0) quiet_before_rise = quiet_edges;
+        high_edges++;
+        quiet_edges = 0;
+      end else begin
+        high_edges = 0;
+        quiet_edges++;
+      end
       last_ack = (ack === 1'b1);
     end
 
@@ -253,37 +302,38 @@ module logic_bench #(
     #(between(PixelStream, 1, 17));
   endtask
 
-  function bit [15:0] stamp_now();
-    return 16'(((cycles - release_edge) / TICK_CYCLES) % 65536);
-  endfunction
+  // the latch keeps a request that has not been cleared until ack is high again
+  task automatic release_when_cleared(input int unsigned edges);
+    edges_then_offset(edges);
+    wait_ack(1'b1);
+    req_on  = 1'b0;
+    req_off = 1'b0;
+  endtask
 
   task automatic pixel_event();
     int unsigned kind;
     int unsigned delay;
+    int unsigned hold;
+    int unsigned lead;
+    int unsigned fall_edge;
     bit          first_on;
+    bit          late;
 
     kind = draw(PixelStream, 100);
     first_on = draw(PixelStream, 2);
     if (kind < 40) begin
-      req_on = 1'b1;
-      expected_words.push_back({1'b1, stamp_now()});
+      raise(1'b1, 1'b0);
       on_events++;
     end else if (kind < 80) begin
-      req_off = 1'b1;
-      expected_words.push_back({1'b0, stamp_now()});
+      raise(1'b0, 1'b1);
       off_events++;
     end else if (kind < 90) begin
-      req_on  = 1'b1;
-      req_off = 1'b1;
-      expected_words.push_back({1'b1, stamp_now()});
+      raise(1'b1, 1'b1);
       both_events++;
     end else begin
-      if (first_on) req_on = 1'b1;
-      else req_off = 1'b1;
-      expected_words.push_back({first_on, stamp_now()});
+      raise(first_on, !first_on);
       edges_then_offset(between(PixelStream, 1, 4));
-      req_on  = 1'b1;
-      req_off = 1'b1;
+      raise(1'b1, 1'b1);
       staggered_events++;
     end
 
@@ -294,6 +344,11 @@ module logic_bench #(
     else if (delay < 85) delay = between(PixelStream, 4, 60);
     else delay = between(PixelStream, 61, 600);
     edges_then_offset(delay);
+
+    // The setting is held from the release when a request is aimed at the end of the hold,
+    // because a change would move the edge on which ack falls.
+    late = (draw(PixelStream, 100) < 12);
+    setting_frozen = late;
     if (kind >= 90) begin
       if (first_on) req_on = 1'b0;
       else req_off = 1'b0;
@@ -301,17 +356,30 @@ module logic_bench #(
     end
     req_on  = 1'b0;
     req_off = 1'b0;
+    fall_edge = cycles;
 
     // a request while ack is still high, well inside the hold
     if (draw(PixelStream, 100) < 15) begin
       edges_then_offset(between(PixelStream, 1, 100));
       kind = draw(PixelStream, 3);
-      req_on  = (kind != 1);
-      req_off = (kind != 0);
+      raise(kind != 1, kind != 0);
       edges_then_offset(between(PixelStream, 1, 50));
       req_on  = 1'b0;
       req_off = 1'b0;
+      fall_edge = cycles;
       hold_requests++;
+    end
+
+    // a request after one of the last three edges before ack falls
+    if (late) begin
+      hold = (refractory_cycles > MinHold) ? refractory_cycles : MinHold;
+      lead = between(PixelStream, 1, 3);
+      edges_then_offset(fall_edge + hold + 3 - lead - cycles);
+      if (ack === 1'b1) late_requests[lead]++;
+      kind = draw(PixelStream, 3);
+      raise(kind != 1, kind != 0);
+      release_when_cleared(between(PixelStream, 4, 40));
+      setting_frozen = 1'b0;
     end
   endtask
 
@@ -345,6 +413,7 @@ module logic_bench #(
     wait (running);
     forever begin
       #(between(SettingStream, 1, 5000) * Period);
+      wait (!setting_frozen);
       case (draw(SettingStream, 8))
         0, 1: refractory_cycles = 16'd0;
         2: refractory_cycles = 16'(between(SettingStream, 1, MinHold - 1));
@@ -367,6 +436,11 @@ module logic_bench #(
     expect_that(late_loads > 0, "no waiting word was loaded after the timestamp moved");
     expect_that(both_events > 0 && staggered_events > 0, "no event with both requests");
     expect_that(hold_requests > 0, "no request during the hold");
+    for (int lead = 1; lead <= 3; lead++)
+      expect_that(late_requests[lead] > 0,
+                  $sformatf("no request %0d edges before the end of the hold", lead));
+    expect_that(window_requests > 0, "no request before the first edge after ack fell");
+    expect_that(early_events > 0, "no event raised one to three edges after ack fell");
     expect_that(holds_at_minimum > 0 && holds_above_minimum > 0,
                 "the holds did not cover both sides of the minimum");
 
@@ -375,6 +449,9 @@ module logic_bench #(
     $display("wraps = %0d", wraps);
     $display("waits = %0d", waits);
     $display("hold_requests = %0d", hold_requests);
+    $display("late_requests = %0d", late_requests[1] + late_requests[2] + late_requests[3]);
+    $display("window_requests = %0d", window_requests);
+    $display("early_events = %0d", early_events);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;
@@ -404,10 +481,25 @@ module logic_bench #(
 
     for (int index = 0; index < EVENTS; index++) begin
       int unsigned gap;
+      int unsigned kind;
       wait_ack(1'b0);
+
+      // a request before the first edge after ack falls, which gives no word
+      if (draw(PixelStream, 100) < 5) begin
+        edges_then_offset(0);
+        kind = draw(PixelStream, 3);
+        raise(kind != 1, kind != 0);
+        window_requests++;
+        wait_ack(1'b1);
+        release_when_cleared(between(PixelStream, 0, 40));
+        wait_ack(1'b0);
+      end
+
       gap = draw(PixelStream, 100);
-      if (gap < 30) gap = 0;
-      else if (gap < 70) gap = between(PixelStream, 1, 20);
+      if (gap < 30) begin
+        gap = between(PixelStream, 1, 3);
+        early_events++;
+      end else if (gap < 70) gap = between(PixelStream, 1, 20);
       else gap = between(PixelStream, 21, 200);
       edges_then_offset(gap);
       pixel_event();

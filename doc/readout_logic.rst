@@ -107,6 +107,11 @@ The differencer is held in reset for the whole of ``ack``, so such a request car
 new contrast. It gives no word, ``ack`` stays high, and the hold starts again once the
 request falls.
 
+A request that rises in the last two cycles of the hold, or before the first clock edge
+after ``ack`` falls, is treated in the same way, although the synchroniser passes it on
+only after ``ack`` has fallen. ``ack`` then rises again on the third edge after the request
+rose, one to three cycles after it fell, and no word is given.
+
 If both requests are high, one event is served. The word reports ON when both are seen on
 the same edge, and otherwise the polarity seen first. The later request is served by the
 same ``ack``, and the hold runs from the later fall.
@@ -158,12 +163,15 @@ Verification
      - benches/logic_bench.sv against a reference model in the testbench, with the
        product's ``MIN_HOLD_CYCLES`` and a 2-cycle tick so that 400 events cross the
        wrap. Seeded random ON, OFF, simultaneous and staggered requests, releases 0 to 600
-       cycles after ``ack``, requests during the hold, random refractory settings and
-       random back-pressure. Every output is compared on every edge, every word taken is
-       compared in order with the events the pixel raised, a word must not change before
-       it is taken, and ``ack`` must stay high for ``MIN_HOLD_CYCLES`` after the requests
-       fall. The run fails if it saw no wrap, no waiting word or no request during the
-       hold.
+       cycles after ``ack``, requests during the hold and after each of its last three
+       edges, requests before the first edge after ``ack`` falls, events one to three
+       edges after it, random refractory settings and random back-pressure. The model
+       decides whether a request gives a word from when the pixel raised it against
+       ``ack``. Every output is compared on every edge, every word taken is compared in
+       order with the events the pixel raised, a word must not change before it is
+       taken, and ``ack`` must stay high for ``MIN_HOLD_CYCLES`` after the requests fall.
+       The run fails if it saw no wrap, no waiting word or no request of one of the
+       kinds above.
    * - ``logic_reset``
      - benches/logic_reset.sv with the product's parameters. Every output bit is sampled
        on both clock edges from 1 ns after ``rst`` rises, through the release, the reset

@@ -24,6 +24,7 @@ module event_readout #(
   } state_t;
 
   localparam logic [15:0] MinHold = 16'(MIN_HOLD_CYCLES);
+  localparam logic [15:0] StaleCycles = 16'd3;
   localparam int TickWidth = (TICK_CYCLES > 1) ? $clog2(TICK_CYCLES) : 1;
   localparam logic [TickWidth-1:0] TickLast = TickWidth'(TICK_CYCLES - 1);
 
@@ -91,8 +92,14 @@ module event_readout #(
     load_stamp = 1'b0;
     case (state)
       IDLE: begin
+        if (count < StaleCycles) count_next = count + 16'd1;
+        // A request seen in the first three cycles rose while ack was high and was kept by
+        // the latch, so it gets no word, as in the hold. The third cycle covers a first
+        // synchroniser flop that resolves one edge late.
         if (request) begin
-          if (output_free) begin
+          if (count < StaleCycles) begin
+            state_next = BUSY;
+          end else if (output_free) begin
             load       = 1'b1;
             state_next = BUSY;
           end else begin
@@ -121,6 +128,7 @@ module event_readout #(
           state_next = BUSY;
         end else if (count + 16'd1 >= hold_cycles) begin
           state_next = IDLE;
+          count_next = 16'd0;
         end else begin
           count_next = count + 16'd1;
         end
