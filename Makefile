@@ -18,7 +18,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all venv logic test signoff step corners mismatch ripple noise crossings \
-	layout extract picture model scurve flow budget datasheet check-corner check-light
+	layout extract picture model scurve flow budget datasheet datasheet-inputs datasheet-sweeps check-corner check-light check-signoff
 
 all: logic
 
@@ -121,6 +121,46 @@ scurve: check-corner check-light venv
 flow:
 	$(PYTHON) flow/run.py
 
-# parts that come later
-budget datasheet:
-	@echo "make $@: the error budget and datasheet are not built yet" >&2; exit 1
+# untrimmed threshold error budget: block runs and .noise at every corner, set beside the
+# threshold sigma of the last whole sign-off; the mismatch run takes over an hour on two cores
+BUDGET_SAMPLES := 30
+BUDGET_SIGNOFF := build/signoff/pixel
+check-signoff:
+	@test -f $(BUDGET_SIGNOFF)/spec/values.csv || \
+	  { echo "make budget: no $(BUDGET_SIGNOFF)/spec/values.csv, run make signoff first" >&2; exit 1; }
+
+budget: check-signoff venv layout
+	$(SIGNOFF) sim budget/budget.toml noise reset_noise --corner tt,ss,ff --samples 0 -j 2 --out build/budget/noise
+	$(SIGNOFF) sim $(CONFIG) comparator_trip --corner tt,ss,ff --samples $(BUDGET_SAMPLES) -j 2 --out build/budget/trip
+	python3 budget/budget.py --samples $(BUDGET_SAMPLES) --signoff $(BUDGET_SIGNOFF)
+
+# datasheet: sweeps of the extracted pixel and of the model into build/datasheet, then the
+# generator, which reads them with the last whole sign-off, the error budget and the model's
+# parameters. A sweep reruns when its deck, the cells, the drawn pixel or the model change,
+# and the sweeps run one at a time, two ngspice runs at most.
+DATASHEET_RUNS := build/datasheet
+DATASHEET_SWEEPS := $(addprefix $(DATASHEET_RUNS)/,threshold.json latency.json ripple.json model.json)
+DATASHEET_PIXEL := cells/*.sp benches/fixture.sp build/layout/pixel.gds datasheet/sweeps.py datasheet/runs.py
+MODEL_PARAMETERS := $(wildcard build/signoff/pixel/spec/model/*/parameters.json \
+	build/signoff/pixel.sim.model/spec/model/*/parameters.json)
+
+datasheet-inputs: venv
+	python3 datasheet/datasheet.py --inputs
+
+.NOTPARALLEL: datasheet-sweeps
+datasheet-sweeps: venv $(DATASHEET_SWEEPS)
+
+$(DATASHEET_RUNS)/threshold.json: benches/threshold.sp $(DATASHEET_PIXEL)
+	python3 datasheet/sweeps.py threshold
+
+$(DATASHEET_RUNS)/latency.json: benches/latency.sp $(DATASHEET_PIXEL)
+	python3 datasheet/sweeps.py latency
+
+$(DATASHEET_RUNS)/ripple.json: benches/ripple.sp $(DATASHEET_PIXEL)
+	python3 datasheet/sweeps.py ripple
+
+$(DATASHEET_RUNS)/model.json: model/*.py datasheet/sweeps.py datasheet/runs.py $(MODEL_PARAMETERS)
+	python3 datasheet/sweeps.py model
+
+datasheet: venv datasheet-inputs datasheet-sweeps
+	python3 datasheet/datasheet.py

@@ -99,6 +99,7 @@ end
 meas tran rest avg v(xdut.vdiff) from=13u to=15u
 meas tran highest max v(xdut.vdiff) from=15u to=215u
 meas tran lowest min v(xdut.vdiff) from=15u to=215u
+wrdata ripple_vdiff.txt v(xdut.vdiff) v(vdd)
 meas tran peak_on max v(req_on) from=6u to=215u
 meas tran peak_off max v(req_off) from=6u to=215u
 let events = 0

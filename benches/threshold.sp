@@ -2,7 +2,7 @@
 .include ../cells/pixel.sp
 .include fixture.sp
 
-.param iph0=1n contrast=0.2
+.param iph0=1n contrast=0.2 contrast_top=0.64
 .param t_release=5u t_step=15u t_judge=115u
 
 vsupply vdd 0 {vdd}
@@ -17,10 +17,14 @@ cack ack 0 50f
 creq_on req_on 0 50f
 creq_off req_off 0 50f
 
+* the window's end and the top of the search as nodes, so that a sweep can move them
+vjudge judge 0 {t_judge}
+vtop top 0 {contrast_top}
+
 xdut pd req_on req_off ack pr_bias sf_bias diff_bias on_bias off_bias vdd 0 pixel
 
 .control
-* results live in the constant plot, made before the first transient
+* results live in the constant plot, made before the first analysis
 let on_pct = 0
 let off_pct = 0
 let percent = 0
@@ -28,11 +32,25 @@ let reset_low = 1e3
 let reset_high = -1e3
 let early = 0
 let set_errors = 0
+let low = 0
+let high = 0
+let middle = 0
+let step = 0
+let trials = 0
+let fired_top = 0
+op
+let stop = v(judge)
+let top = v(top)
+set stop_time = "$&stop"
+set top_contrast = "$&top"
 
-* on: steps up, off: steps down; ten trials each from 0 to 64 %
+* on: steps up, off: steps down; ten trials each from 0 to the top (64 %, at most 96 % down)
 foreach polarity 1 -1
   let low = 0
-  let high = 0.64
+  let high = $top_contrast
+  if $polarity lt 0 and high gt 0.96
+    let high = 0.96
+  end
   let trials = 0
   let fired_top = 0
   while trials lt 10
@@ -40,15 +58,15 @@ foreach polarity 1 -1
     let step = $polarity * middle
     alterparam contrast = $&step
     reset
-    tran 10n 115u 0 50n
+    tran 10n $stop_time 0 50n
     meas tran supply avg v(vdd) from=0 to=5u
     meas tran level_reset avg v(xdut.vdiff) from=4u to=5u
     meas tran early_on max v(req_on) from=6u to=15u
     meas tran early_off max v(req_off) from=6u to=15u
     if $polarity gt 0
-      meas tran peak max v(req_on) from=15u to=115u
+      meas tran peak max v(req_on) from=15u to=$stop_time
     else
-      meas tran peak max v(req_off) from=15u to=115u
+      meas tran peak max v(req_off) from=15u to=$stop_time
     end
 
     * a firing trial must leave its request latched at the rail to the end of the window
@@ -57,16 +75,16 @@ foreach polarity 1 -1
       if $polarity gt 0
         meas tran crossing when v(req_on)=$&middle_level rise=1 from=15u
         let settled = crossing + 0.2e-6
-        meas tran held find v(req_on) at=115u
-        if settled lt 114.9e-6
-          meas tran held min v(req_on) from=$&settled to=115u
+        meas tran held find v(req_on) at=$stop_time
+        if settled lt $stop_time - 0.1e-6
+          meas tran held min v(req_on) from=$&settled to=$stop_time
         end
       else
         meas tran crossing when v(req_off)=$&middle_level rise=1 from=15u
         let settled = crossing + 0.2e-6
-        meas tran held find v(req_off) at=115u
-        if settled lt 114.9e-6
-          meas tran held min v(req_off) from=$&settled to=115u
+        meas tran held find v(req_off) at=$stop_time
+        if settled lt $stop_time - 0.1e-6
+          meas tran held min v(req_off) from=$&settled to=$stop_time
         end
       end
       if held lt 0.9 * supply
@@ -91,7 +109,7 @@ foreach polarity 1 -1
     let trials = trials + 1
   end
   if fired_top eq 0
-    echo "Error: no trial fired up to 64 % contrast (polarity $polarity)"
+    echo "Error: no trial fired up to the top of the search (polarity $polarity)"
   end
   if low eq 0
     echo "Error: the smallest trial fired (polarity $polarity)"

@@ -358,7 +358,19 @@ Threshold window fixed in the deck
 
 The threshold deck declared t_judge but ran and judged every trial to a fixed 115 us, so
 a sweep with a longer window changed nothing, and its search stopped at 64% contrast,
-below the ON threshold at 20 pA and ff, where the kit photodiode's own current sits on top
-of the light. The deck now reads its window and the top of its search (contrast_top) from
-two source nodes after one operating point. At its defaults it gives the same figures as
-before, 18.59% and 20.97% at tt on the extracted pixel.
+below both thresholds at 20 pA and ff (66% and 71%), where the kit photodiode's own
+current sits on top of the light. The deck now reads its window and the top of its search
+(contrast_top) from two source nodes after one operating point. At its defaults it gives
+the same figures as before, 18.59% and 20.97% at tt on the extracted pixel.
+
+Request at the end of the hold gave a second word
+-------------------------------------------------
+
+A request that rose on the last two edges of the hold was still in the synchroniser when
+``ack`` fell. The pixel's latch kept it set, so the idle state took it as a new event, and
+Icarus showed a second word (OFF, timestamp 25) after one ON event. The logic now serves a
+request seen in the first three cycles after ``ack`` falls like one in the hold, with no
+word. No real event reaches the pins that early, because the differencer must move about
+90 mV and the latch delays alone are 0.13 us to 0.63 us. logic_bench now places requests on
+the last three edges of the hold and just after ``ack`` falls, and its model judges them
+from when the pixel raised them against ``ack``.

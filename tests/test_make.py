@@ -2,7 +2,6 @@ import pathlib
 import shutil
 import subprocess
 
-import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -46,10 +45,7 @@ def test_scurve_needs_a_light():
     assert "IPH is not set" in output
 
 
-@pytest.mark.parametrize("target, part", [
-    ("budget", "budget"), ("datasheet", "datasheet"),
-])
-def test_later_parts_stop_with_a_message(target, part):
-    status, output = make(target)
+def test_budget_needs_a_whole_signoff():
+    status, output = make("budget", "BUDGET_SIGNOFF=build/nosuch")
     assert status != 0
-    assert "not built yet" in output and part in output
+    assert "no build/nosuch/spec/values.csv" in output

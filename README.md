@@ -23,13 +23,14 @@ capacitor, so the currents follow the supply's edges.
 
 ## Results
 
-Two runs made every figure below, both on 2026-12-20. The extracted figures come from
-`signoff run signoff/pixel.toml`, in which every bench of the whole pixel simulates the
-drawn pixel's extraction (Magic, capacitance only) and the block benches simulate the
-block schematics with the wire loads of benches/loads.sp; the mismatch rows take 30
-fixed-seed samples a corner. The schematic figures come from
-`signoff sim signoff/pixel.toml BENCH --corner tt,ss,ff --schematic` (`--samples 30` for the
-threshold search), where the whole pixel is the block schematics, which carry no wire
+Two runs made the figures of the pixel below. The extracted figures come from
+`signoff run signoff/pixel.toml` of 2026-12-21 (SIGNOFF PASS, 33 of 33 rows, the three
+planted faults caught), in which every bench of the whole pixel simulates the drawn pixel's
+extraction (Magic, capacitance only) and the block benches simulate the block schematics
+with the wire loads of benches/loads.sp; the mismatch rows take 30 fixed-seed samples a
+corner. The schematic figures come from
+`signoff sim signoff/pixel.toml BENCH --corner tt,ss,ff --schematic` of 2026-12-20
+(`--samples 30` for the threshold search), where the whole pixel is the block schematics, which carry no wire
 loads since the layout brings its own. Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff
 (1.98 V, 85 C). Each cell gives tt / ss / ff.
 
@@ -56,14 +57,30 @@ loads since the layout brings its own. Corners: tt (1.8 V, 27 C), ss (1.62 V, -4
 | Latch set in every firing trial, 90 samples (project row) | 0 misses | 0 | 0 |
 | Back-end block run errors (project row) | 0 | 0 / 0 / 0 | the same block run |
 
+The model, the readout logic and its flow are judged in the same sign-off run. The model's
+figures compare the model, with its parameters from block runs of the schematics at the
+corner, against the drawn pixel's extraction for the same step.
+
+| Row | Limit | Source | Figure |
+|---|---|---|---|
+| Model latency against the transistors, 100 pA to 200 pA | 20% or less | model against extracted | 3.7 / 5.1 / 2.9% |
+| Model latency against the transistors, 1 nA to 2 nA | 20% or less | model against extracted | 0.11 / 1.32 / 0.17% |
+| Readout logic bench failures (400 random events) | 0 | logic, Icarus | 0 |
+| Readout logic outputs unknown after reset | 0 | logic, Icarus | 0 |
+| Worst setup slack, slow / fast corner, 5% derate | 0 ns or more | routed logic, OpenROAD | 7.68 / 9.23 ns |
+| Worst hold slack, slow / fast corner, 5% derate | 0 ns or more | routed logic, OpenROAD | 0.35 / 0.17 ns |
+| Routing and antenna violations | 0 | routed logic, OpenROAD | 0 |
+
 The ripple bench divides by the threshold at vdiff that its own search finds at that
 corner (102 mV at tt on the schematic). The leak rate is that threshold over the drift of
 vdiff from 300 us to 600 us after a release at steady light, taken with gmin at 1e-18 S.
 The extraction counts the diffusion on vx about 1.5 times, because Magic gives a device
 whose two ends share a net the whole of that net's diffusion on one end, so the
-extracted leak figure overstates the drawn junctions' current. The rows of the model
-agreement, the readout logic's own bench and reset test, and its OpenROAD flow have no
-bench yet and stand in `signoff/pending`, with the other parts still to come.
+extracted leak figure overstates the drawn junctions' current. The threshold rows are
+defined at 1 nA. At 10 nA the ON threshold reads 15.0% at tt and 13.7% at ss, and at 100 pA
+and ff 30.6%, where the kit photodiode's own current sits on top of the light (the
+datasheet's sweep on the extracted pixel). The datasheet (doc/datasheet.rst) holds the
+sweeps against photocurrent, the model's parameters and the error budget.
 
 ## Layout
 
@@ -116,6 +133,62 @@ typical power and leak rows) do not apply there, although the run prints them.
 | Leak events at 100 pA | 6.5 Hz | 0 Hz | 0.003 Hz | 4.7 Hz |
 | Release step at vdiff | 2.8 mV | 2.5 mV | 2.1 mV | 3.1 mV |
 
+## Threshold error budget
+
+`make budget` splits the untrimmed threshold mismatch into four terms at each corner and
+sets their root sum square beside the threshold sigma of the last whole sign-off. The
+comparator offset, the reset charge injection and the capacitor ratio are spreads over 30
+fixed-seed mismatch samples of the comparator_trip block run (block schematics with the
+wire loads of benches/loads.sp). The offset is the spread of each trip level at vdiff from
+the reset level that M6 sets, the injection that of the step the release leaves on vdiff,
+and the capacitor ratio that of the closed-loop gain times the trip swing (the kit's
+cap_mim_m3_1 carries a mismatch term, and M6's finite gain adds to it). Noise is a .noise
+estimate: the noise bench's figure at vsf (extracted pixel, 100 pA, 10 Hz to 1 MHz) and the
+noise on vx with the differencer held in reset (benches/reset_noise.sp), each times the
+closed-loop gain. Its band runs far past the differencer's closed-loop band of about
+14 kHz, so the noise term reads high. Each term in mV at vdiff is converted to contrast
+with the corner's nominal threshold C and the swing V from the armed level to the trip,
+as dC = |(1 + C) ln(1 + C)| dV / V.
+
+One run of 2026-12-20 to 2026-12-21 (65 minutes on two cores) made the table, set beside
+the whole sign-off of 2026-12-21. Each cell gives tt / ss / ff, one sigma in contrast.
+
+| Term | ON | OFF |
+|---|---|---|
+| Comparator offset (schematic block run) | 2.23 / 2.50 / 2.18% | 1.17 / 1.40 / 1.09% |
+| Reset charge injection (schematic block run) | 0.20 / 0.21 / 0.18% | 0.15 / 0.16 / 0.13% |
+| Capacitor ratio (schematic block run) | 0.23 / 0.23 / 0.28% | 0.21 / 0.22 / 0.24% |
+| Noise (.noise estimate, extracted vsf and schematic vx) | 2.64 / 2.48 / 2.83% | 1.97 / 1.89 / 2.04% |
+| Mismatch terms, root sum square | 2.25 / 2.52 / 2.21% | 1.19 / 1.43 / 1.13% |
+| All four terms, root sum square | 3.47 / 3.54 / 3.59% | 2.30 / 2.37 / 2.33% |
+| Measured sigma (extracted, whole sign-off) | 1.50 / 1.67 / 1.52% | 1.19 / 1.42 / 1.13% |
+
+The measured sigma comes from transients, in which the devices make no noise, so it
+compares with the mismatch terms alone. For OFF the two agree within 0.01%. The block run's
+ON offset reads 1.5 times the whole pixel's, 10.4 mV against 7.0 mV at vdiff at tt. All
+three corners draw the same seeds, so they are one draw, and a second draw at tt (seed 7)
+gave 7.4 mV, or 1.61% ON and 1.11% OFF for the mismatch terms. The comparator offset is the
+largest mismatch term at every corner. The terms leave out the photoreceptor's and
+follower's gain spread, which the measured sigma holds.
+
+## Readout logic
+
+logic/event_readout.sv answers the pixel's requests with ack, holds the differencer in
+reset for the refractory period (never less than 12 us), and offers each event's polarity
+and a 16-bit timestamp (1 us ticks) on a valid-ready output; doc/readout_logic.rst is its
+reference page. logic_bench drives it with 400 seeded random events against a reference
+model, with back-pressure on event_ready and the timestamp's wrap, and logic_reset counts
+outputs left unknown after reset in Icarus.
+
+The logic goes through the stock OpenROAD flow for sky130hd (`make flow`, or the bench
+flow) at 50 MHz with a 5% timing derate, early and late. The flow repairs timing with the
+slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty loaded together, and after
+routing each corner is timed alone on the final design's extraction. The event word and
+event_ready are budgeted at 30% of the period outside the block. rst, req_on and req_off
+enter two-flop synchronisers and are bounded to half a period with no hold check,
+refractory_cycles is given two periods, and ack is bounded to half a period from the clock
+pin. A run takes about 3 minutes on 2 cores and ends with no routing or antenna violation.
+
 ## Getting started
 
 The main job, a contrast step on the transistors at the typical corner, which prints the
@@ -124,9 +197,16 @@ event time:
     make step CORNER=tt IPH0=1n IPH1=2n
 
 The tests (the event counter's measurement, the coupling measurement of the extraction,
-the readout logic in Icarus and Yosys, and the Makefile's refusals):
+the model's equations and parameter file, the readout logic in Icarus and Yosys, the flow's
+report parsing, the budget and datasheet readers, and the Makefile's refusals):
 
     make test
+
+The behavioural model at one corner, with its agreement against the drawn pixel, then its
+S-curve at 100 pA:
+
+    make model CORNER=tt
+    make scurve CORNER=tt IPH=100p
 
 The layout, its extraction and its picture:
 
@@ -135,9 +215,12 @@ The layout, its extraction and its picture:
 The project needs these tools on the path: `signoff`, the project's sign-off command, which
 builds nothing and judges every row (only its last line `SIGNOFF PASS` is a sign-off;
 `SIGNOFF OPEN` means that all that failed is in `signoff/pending`); ngspice 45 with XSPICE
-and its Icarus co-simulation (`ivlng`); Icarus Verilog; Yosys with `read_slang`; Magic and
-Netgen; KLayout (for the sign-off's DRC, and its Python module for `make picture`); GNU
-make; Python 3 with pytest. The SKY130 kit is found through `PDK_ROOT`. `.ci/run` installs
+and its Icarus co-simulation (`ivlng`); Icarus Verilog; Yosys with `read_slang`; OpenROAD
+and OpenROAD-flow-scripts, found through `FLOW_HOME`; Magic and Netgen; KLayout (for the
+sign-off's DRC, and its Python module for `make picture`); GNU make and GNU time (the flow
+runs each step under it); Python 3. `make venv` puts pytest, NumPy, SciPy and Matplotlib in
+build/venv, and the Makefile puts that environment first on the path, so the sign-off's
+command benches use it too. The SKY130 kit is found through `PDK_ROOT`. `.ci/run` installs
 the packages it uses, builds the logic and the layout and runs the whole check.
 
 ## Ports
@@ -163,11 +246,15 @@ and ack is driven through 1 kohm with 200 ps edges.
 |---|---|
 | cells/ | one SPICE subcircuit a block: photoreceptor, follower, differencer, comparators, latch, and the pixel that wires them |
 | layout/ | the Magic scripts: one a block, the pixel's own, their shared procedures, and the picture's generator |
-| logic/ | the readout handshake (event_readout.sv) and its d_cosim wrapper |
-| benches/ | the ngspice decks of every row, the column fixture, the blocks' wire loads, the logic in the loop, the event counter and the coupling measurement |
+| logic/ | the readout logic (event_readout.sv: the handshake, the timestamp and the valid-ready event word) and its d_cosim wrapper |
+| benches/ | the ngspice decks of every row, the column fixture, the blocks' wire loads, the logic in the loop, the event counter, the coupling measurement, the readout logic's testbench and reset test with their Icarus runner, and the model's block decks (benches/model) |
+| model/ | the behavioural model: its equations, parameter file, block-run extraction, agreement bench and S-curve |
+| flow/ | the readout logic's OpenROAD flow: its configuration, constraints, run script and final timing script |
+| budget/ | the threshold error budget's script and its configuration, which adds the reset-noise deck to the pixel's |
+| datasheet/ | the datasheet's generator (datasheet.py), its sweeps (sweeps.py) and their readers (runs.py) |
 | signoff/ | the configurations of the pixel (kind models) and of the drawn pixel (kind analog), their locked limits, the pending list, and the configuration of the passive-corner crossings |
 | tests/ | pytest tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | the design review table, the design notes and the layout picture (generated by `make picture`) |
+| doc/ | the datasheet and its plots (generated by `make datasheet`), the model's and the readout logic's reference pages, the design review table, the design notes and the layout picture (generated by `make picture`) |
 
 ## Make targets
 
@@ -181,7 +268,12 @@ and ack is driven through 1 kohm with 200 ps edges.
 | `make crossings` | each block's shortest benches at the four crossings of the corners; logs in build/crossings |
 | `make layout`, `make extract`, `make picture` | the drawn pixel's GDS, its extracted netlist, and doc/pixel_layout.png |
 | `make logic`, `make test`, `make signoff` | the co-simulated logic, the tests, the whole sign-off of both configurations |
-| `make model`, `scurve`, `budget`, `datasheet` | not built yet; each stops with a message |
+| `make venv` | the Python environment of the model, tests and datasheet in build/venv |
+| `make model CORNER=tt` | the model bench at one corner: block runs, parameters and agreement |
+| `make scurve CORNER=tt IPH=100p` | the model's fire probability against contrast at that light, printed and plotted in build/model |
+| `make flow` | the readout logic through the stock OpenROAD flow in build/flow; prints the slack at both corners and the violations |
+| `make budget` | the untrimmed threshold error budget at every corner: comparator_trip with 30 mismatch samples and the .noise runs (about 65 minutes on two cores, runs in build/budget), against the threshold sigma of the last whole sign-off; prints its table and writes build/budget/budget.csv |
+| `make datasheet-sweeps`, `make datasheet` | the datasheet's sweeps of the extracted pixel and the model (about 20 minutes on two cores, results and run times in build/datasheet), then doc/datasheet.rst and its plots from the last whole sign-off, `make budget` and the model's parameters |
 
 The benches lower ngspice's gmin to 1e-15 S, so that the floating node vx leaks only
 through the kit's own junction current, and the leak bench lowers it to 1e-18 S for its
