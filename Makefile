@@ -104,18 +104,24 @@ picture: layout
 # behavioural model: block runs, parameters and agreement at one corner, then its S-curve
 CORNER ?= tt
 MODEL_RUN = build/signoff/pixel.sim.model/spec/model/$(CORNER)
+SIGNOFF_MODEL_RUN = build/signoff/pixel/spec/model/$(CORNER)
 model: check-corner venv
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 	@echo "parameters: $(MODEL_RUN)/parameters.json (block runs of the schematics)"
 
+# the S-curve takes the parameters of make model, else those of the last whole sign-off
 IPH ?=
 check-light:
 	@test -n "$(IPH)" || { echo "IPH is not set: give the photocurrent, for example IPH=100p" >&2; exit 2; }
 
 scurve: check-corner check-light venv
-	@test -f $(MODEL_RUN)/parameters.json || \
-	  { echo "make scurve: no model parameters at $(CORNER), run make model CORNER=$(CORNER) first" >&2; exit 1; }
-	python3 model/scurve.py $(MODEL_RUN)/parameters.json --current $(IPH) --plot build/model/scurve_$(CORNER)_$(IPH).png
+	@for run in $(MODEL_RUN) $(SIGNOFF_MODEL_RUN); do \
+	  if [ -f $$run/parameters.json ]; then \
+	    echo "parameters: $$run/parameters.json"; \
+	    exec python3 model/scurve.py $$run/parameters.json --current $(IPH) --plot build/model/scurve_$(CORNER)_$(IPH).png; \
+	  fi; \
+	done; \
+	echo "make scurve: no model parameters at $(CORNER), run make model CORNER=$(CORNER) first" >&2; exit 1
 
 # readout logic through the stock OpenROAD flow, in build/flow
 flow:

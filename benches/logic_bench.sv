@@ -314,7 +314,7 @@ module logic_bench #(
     int unsigned kind;
     int unsigned delay;
     int unsigned hold;
-    int unsigned lead;
+    int unsigned ahead;
     int unsigned fall_edge;
     bit          first_on;
     bit          late;
@@ -373,9 +373,9 @@ module logic_bench #(
     // a request after one of the last three edges before ack falls
     if (late) begin
       hold = (refractory_cycles > MinHold) ? refractory_cycles : MinHold;
-      lead = between(PixelStream, 1, 3);
-      edges_then_offset(fall_edge + hold + 3 - lead - cycles);
-      if (ack === 1'b1) late_requests[lead]++;
+      ahead = between(PixelStream, 1, 3);
+      edges_then_offset(fall_edge + hold + 3 - ahead - cycles);
+      if (ack === 1'b1) late_requests[ahead]++;
       kind = draw(PixelStream, 3);
       raise(kind != 1, kind != 0);
       release_when_cleared(between(PixelStream, 4, 40));
@@ -436,9 +436,9 @@ module logic_bench #(
     expect_that(late_loads > 0, "no waiting word was loaded after the timestamp moved");
     expect_that(both_events > 0 && staggered_events > 0, "no event with both requests");
     expect_that(hold_requests > 0, "no request during the hold");
-    for (int lead = 1; lead <= 3; lead++)
-      expect_that(late_requests[lead] > 0,
-                  $sformatf("no request %0d edges before the end of the hold", lead));
+    for (int ahead = 1; ahead <= 3; ahead++)
+      expect_that(late_requests[ahead] > 0,
+                  $sformatf("no request %0d edges before the end of the hold", ahead));
     expect_that(window_requests > 0, "no request before the first edge after ack fell");
     expect_that(early_events > 0, "no event raised one to three edges after ack fell");
     expect_that(holds_at_minimum > 0 && holds_above_minimum > 0,
