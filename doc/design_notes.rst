@@ -374,3 +374,12 @@ word. No real event reaches the pins that early, because the differencer must mo
 90 mV and the latch delays alone are 0.13 us to 0.63 us. logic_bench now places requests on
 the last three edges of the hold and just after ``ack`` falls, and its model judges them
 from when the pixel raised them against ``ack``.
+
+Model noise deck read its total from the wrong plot
+---------------------------------------------------
+
+The model's first noise run stopped with "onoise_total invalid". The deck stepped back to
+the spectrum first and then named the integrated plot by number (noise2), which was not
+the plot that held the total. After each noise analysis the deck now reads the total from
+the current plot, which is the integrated one, and only then steps back to the spectrum.
+

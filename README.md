@@ -79,7 +79,7 @@ whose two ends share a net the whole of that net's diffusion on one end, so the
 extracted leak figure overstates the drawn junctions' current. The threshold rows are
 defined at 1 nA. At 10 nA the ON threshold reads 15.0% at tt and 13.7% at ss, and at 100 pA
 and ff 30.6%, where the kit photodiode's own current sits on top of the light (the
-datasheet's sweep on the extracted pixel). The datasheet (doc/datasheet.rst) holds the
+threshold sweep on the extracted pixel, `make datasheet-sweeps` of 2026-12-20). The datasheet (doc/datasheet.rst) holds the
 sweeps against photocurrent, the model's parameters and the error budget.
 
 ## Layout
