@@ -5,9 +5,9 @@ CORNERS := tt ss ff
 SIGNOFF := signoff
 PYTHON ?= python3
 TRANSISTOR_BENCHES := threshold latency latency_dim ripple noise power function_typical function \
-	photoreceptor_step differencer_step startup leak_rate release_step
+	photoreceptor_step differencer_step startup startup_threshold leak_rate release_step
 CROSSING_BENCHES := threshold latency ripple noise power function photoreceptor_step differencer_step \
-	startup comparator_trip leak_rate release_step
+	startup startup_threshold comparator_trip leak_rate release_step
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PICTURE_PYTHON ?= $(PYTHON_EXE)
 
@@ -29,11 +29,11 @@ $(VENV)/bin/python:
 	$(VENV)/bin/python -m pip install -q --disable-pip-version-check pytest numpy scipy matplotlib
 
 # readout logic for the ngspice benches
-logic: build/logic/event_readout_cosim.vvp
+logic: build/logic/event_readout_cosim.vvp build/logic/event_readout_cosim_clocked.vvp
 
-build/logic/event_readout_cosim.vvp: logic/event_readout.sv logic/event_readout_cosim.sv
+build/logic/%.vvp: logic/event_readout.sv logic/%.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ -s event_readout_cosim logic/event_readout_cosim.sv logic/event_readout.sv
+	iverilog -g2012 -o $@ -s $* logic/$*.sv logic/event_readout.sv
 
 test: logic
 	$(PYTHON) -m pytest -q tests

@@ -33,8 +33,8 @@ Pixel fires once while it settles after power-up
 
 At 100 pA the photoreceptor is still settling when the readout logic first releases ack
 (about 40 us after the supply ramp at tt), so the pixel reports one event and is armed for
-good about 60 us later. The start-up row counts to the last release of ack, so the figure
-includes this event (103 us at tt against 200 us).
+good about 60 us later. The start-up bench of that time counted to the last release of
+ack, so its figure included this event (103 us at tt against 200 us).
 
 Differencer step driven around the follower
 -------------------------------------------
@@ -382,4 +382,32 @@ The model's first noise run stopped with "onoise_total invalid". The deck steppe
 the spectrum first and then named the integrated plot by number (noise2), which was not
 the plot that held the total. After each noise analysis the deck now reads the total from
 the current plot, which is the integrated one, and only then steps back to the spectrum.
+
+Start-up bench called a pixel armed whose ON path could not fire
+----------------------------------------------------------------
+
+The first start-up bench took the last fall of ack as the armed time and read 108 / 145 /
+86 us (tt / ss / ff) on the extracted pixel, but it never stepped the light, and at those
+times the ON comparator's load had not come down far enough to trip. The bench now
+finds the armed time by bisection of the step time: the time after which a +50% and a
+-50% step both fire within 1.1 times the latency of a settled pixel, with no request
+between the last fall of ack and the step. A second bench searches the first ON and OFF
+thresholds after power-up. On the pixel of that time, with rst held 80 us after vdd
+reached 1.62 V, the armed time read 225.5 us at tt and 167 us at ff, and no ON step up to
+500 us was answered in time at ss. The first thresholds read 33.5 / 57.5 / 35.2% ON and
+15.2 / 17.1 / 29.2% OFF, and with rst released 10 us after a 1 us ramp 19.3 / 44.7 /
+61.8% ON and 24.5 / 24.1 / 11.9% OFF.
+
+Icarus does not restart after an ngspice reset
+----------------------------------------------
+
+The new start-up benches first searched in one .control loop with ``alterparam`` and
+``reset``, as the threshold bench does. After the first ``reset`` ngspice printed "This
+VVP simulation has already run and can not be reused" and the logic dropped out of every
+later trial. benches/startup.py now runs each trial as an ngspice run of its own. The
+logic's clock runs inside Icarus, because the analog 5 MHz clock of the other benches put
+its edges into every time step and took 80 s for 400 us against 12 s. ngspice can then
+reject a step after Icarus has run on to its next edge, and prints a time reversal. The
+script counts them and fails the run when the analog time falls more than one 50 ns step
+behind, so the logic sees each input at most 50 ns late against its 200 ns clock period.
 
