@@ -21,8 +21,8 @@ vack ack_source 0 pwl(0 {vdd} {t_release} {vdd} {t_release+200p} 0)
 rack ack_source ack 1k
 cack ack 0 50f
 
-xdiff vsf vdiff reset reset_b diff_bias vdd 0 differencer
-xcomp vdiff on off on_bias off_bias vdd 0 comparators
+xdiff vsf vdiff reset reset_b start diff_bias vdd 0 differencer
+xcomp vdiff on off start on_bias off_bias vdd 0 comparators
 xlatch on off ack req_on req_off reset reset_b vdd 0 latch
 creq_on req_on 0 50f
 creq_off req_off 0 50f

@@ -31,15 +31,15 @@ SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1
 # The settled reference steps at 50 us, well after its own ack falls.
 ARMED_CONTRAST = 0.5
 ARMED_TRIALS = 8
-ARMED_TOP = 500e-6
+ARMED_TOP = 400e-6
 SETTLED_STEP = 50e-6
 SETTLED_STOP = 250e-6
 
 # first thresholds, searched as the threshold bench does
-THRESHOLD_STEP = 200e-6
+THRESHOLD_STEP = 150e-6
 THRESHOLD_JUDGE = 100e-6
 THRESHOLD_TOP = 0.64
-THRESHOLD_TRIALS = 10
+THRESHOLD_TRIALS = 8
 
 # ngspice can reject a time step after Icarus has run on to its next clock edge, and the
 # logic then takes the inputs of the repeated step late by the time lost. The 50 ns maximum

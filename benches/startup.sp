@@ -4,7 +4,7 @@
 .include @ROOT@/benches/fixture.sp
 .include @DIR@/readout_logic_clocked.sp
 
-.param iph0=100p t_ramp=10u t_hold=80u t_early=1u
+.param iph0=100p t_ramp=10u t_hold=100u t_early=1u
 .param settled=@SETTLED@ t_step=@T_STEP@ contrast=@CONTRAST@
 .param t_release={settled*t_early + (1-settled)*(t_ramp*1.62/vdd + t_hold)}
 

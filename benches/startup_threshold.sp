@@ -4,7 +4,7 @@
 .include @ROOT@/benches/fixture.sp
 .include @DIR@/readout_logic_clocked.sp
 
-.param iph0=100p t_ramp=1u t_hold=80u t_early=10u
+.param iph0=100p t_ramp=1u t_hold=100u t_early=10u
 .param held=@HELD@ t_step=@T_STEP@ contrast=@CONTRAST@
 .param t_release={held*(t_ramp*1.62/vdd + t_hold) + (1-held)*(t_ramp + t_early)}
 

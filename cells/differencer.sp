@@ -1,4 +1,4 @@
-.subckt differencer vsf vdiff reset reset_b diff_bias vdd vss
+.subckt differencer vsf vdiff reset reset_b start diff_bias vdd vss
 
 * input capacitor c1, twenty units
 * vx takes the top plates, which the bottom plates shield from the wiring below
@@ -36,6 +36,7 @@ xm7 vdiff load_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4
 xsink load_gate diff_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long sink, low dibl under ripple
 xdiode load_gate load_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit pfet
 xhold load_gate vdd sky130_fd_pr__cap_mim_m3_1 w=12.8 l=20 $ over 180 times the gate node's other capacitance, shaped to the pixel's third
+xstart load_gate start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ power-up pull-down, driven from the comparators
 
 * reset switch, dummy and leak cancellation
 * vx floats between resets, so any junction current on it ramps vdiff at I/C2. The

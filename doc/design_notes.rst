@@ -411,3 +411,27 @@ reject a step after Icarus has run on to its next edge, and prints a time revers
 script counts them and fails the run when the analog time falls more than one 50 ns step
 behind, so the logic sees each input at most 50 ns late against its 200 ns clock period.
 
+Regenerated gates came down from vdd at their sinks' currents
+-------------------------------------------------------------
+
+Each regenerated pfet gate is held to vdd by its hold, so at power-up it rises with the
+supply and comes down only through its sink's set current. The ON load's 1.69 nA into
+512 fF took 265 us to 362 us and the differencer's 5 nA about 100 us. Until then the ON
+stage could not trip, and a differencer released while its load gate still moved kept a
+level that M6's shift had moved by (C1 + C2) / C2, about 21 times. The comparators now
+hold a start-up path. A copy of the ON diode works against two ON sink units in series,
+and while it carries less than that half current an inverter raises start, which pulls
+on_gate, off_gate and the differencer's load gate to vss through three small nfets. Each
+gate then comes back from below through its own diode. On the schematic with a 1 us ramp
+every pulled gate was within 4 mV of its level about 40 us after the ramp, at each corner
+and at both supply crossings. The photoreceptor's gate is left to its 7.5 nA sink (about
+35 us), because a gate pulled below its level drives pd above its operating point through
+M1, from where only the photocurrent brings it down.
+
+At 100 pA the photoreceptor then sets the reset hold. With a 1 us ramp on the extracted
+pixel, a 40 us hold left the first thresholds at 55.7% ON and 0.5% OFF at tt, 60 us up to
+7.4% away from those after a 150 us hold, and 80 us within 0.6% at every corner, so rst is
+held 100 us after vdd reaches 1.62 V. With rst released 10 us after the ramp, the photoreceptor still
+falls after the last release at ff and the first ON threshold reads 56%. The path adds
+about 2.2 fF of wiring to on_gate's other nodes, 5.7 fF in all against its 512 fF hold,
+and the ripple rows hold on the extracted pixel.

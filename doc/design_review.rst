@@ -248,7 +248,7 @@ Third round: the event word and the model
        ack falls, while ack is still high. The synchroniser passes it on only after the
        hold has ended, so the logic takes it for a new event and sends a second word
        (polarity OFF, timestamp 25) for a request that carries no contrast.
-     - high
+     - blocks
      - For as many cycles after ack falls as a request takes through the synchroniser, a
        request returns the logic to its hold without a word, as a request during the hold
        does. A real event cannot arrive that soon, because vdiff must first move by the
@@ -260,7 +260,7 @@ Third round: the event word and the model
        to vsf took the whole vsf spectrum's time constant (4.4 us) as the follower's pole,
        where the model's own follower pole is 0.19 us, so the follower's own noise was
        counted too large.
-     - high
+     - blocks
      - The share passed uses the model's own follower pole, and the follower's own noise
        makes up only the rest of the .noise variance (none at tt). The parameter file
        carries the .noise figure at vsf.
@@ -311,3 +311,9 @@ Third round: the event word and the model
      - low
      - The comment was corrected.
      - none needed
+   * - 27
+     - The start-up bench called the pixel armed at ack's last fall, while the ON load gate
+       still fell at 1.69 nA into 512 fF.
+     - blocks
+     - A start-up path, and a bench that steps the light.
+     - startup, startup_threshold

@@ -150,6 +150,12 @@ holds the differencer in reset, and falls on the (H + 2)th clock edge after ``rs
 falls. A word that was not taken before reset
 is lost. Every output is defined from the assertion of ``rst`` on.
 
+At power-up ``rst`` must stay high for at least 100 us after vdd reaches 1.62 V. The
+pixels' photoreceptors and regenerated biases settle in that time at 100 pA, so the level
+that each differencer stores when ``ack`` first falls is the settled one. The logic's own
+hold of H cycles is not enough on its own. The figure comes from the pixel's start-up
+benches (``startup`` and ``startup_threshold``), and the README gives their results.
+
 Verification
 ------------
 

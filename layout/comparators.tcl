@@ -199,6 +199,73 @@ proc draw_comparators {} {
   via_stack 30.55 31.6 $via1
   rect met1 30.39 31.4 31.8 31.8
 
+  # start-up, under the on hold: sinks and the pull-down of on_gate below the vss bar,
+  # copy, inverter and well above it
+  device xstart_sink2 sky130_fd_pr__nfet_01v8 4.45 29.4 w 1 l 4 guard 0 topc 0
+  device xstart_sink1 sky130_fd_pr__nfet_01v8 9.4 29.4 w 1 l 4 guard 0 topc 0
+  device xstart_on sky130_fd_pr__nfet_01v8 11.0 31.0 w 0.42 l 1 guard 0 topc 0
+  device xstart_copy sky130_fd_pr__pfet_01v8 10.4 39.6 w 2 l 2 guard 0 topc 0
+  device xstart_inv_p sky130_fd_pr__pfet_01v8 7.0 40.4 w 0.42 l 0.5 guard 0 topc 0
+  device xstart_inv_n sky130_fd_pr__nfet_01v8 7.0 37.0 w 0.42 l 0.5 guard 0 botc 0
+
+  # sinks: gates on on_bias, in series from the vss spine
+  rect met1 2.47 28.665 11.38 28.895
+  rect met2 5.99 27.04 6.31 27.75
+  rect met2 4.3 27.45 6.31 27.75
+  rect met2 4.3 27.45 4.6 28.94
+  via_stack 4.45 28.78 $via1
+  rect met1 6.48 29.6 7.37 29.9
+  rect met1 1.5 24.3 1.8 32.2
+  rect met1 1.5 29.3 2.42 29.6
+  tap_strip psubdiff 1.45 27.6 1.85 31.6 y
+
+  # on_gate riser from the hold's pad, through the pull-down to the copy's gate
+  rect met2 10.965 25.53 11.335 38.535
+  rect met1 10.24 30.99 11.31 31.31
+  via_stack 11.15 31.15 $via1
+  rect met1 11.53 31.3 11.76 31.9
+  via_stack 11.15 38.375 $via1
+
+  # start_sense from the sinks up to the copy and the inverter gates
+  # The riser keeps about a micron from on_gate's, which it would otherwise couple to.
+  rect met1 11.43 29.39 12.61 29.71
+  via_stack 12.45 29.55 $via1
+  rect met2 12.3 29.39 12.6 39.2
+  rect met2 9.1 38.9 12.6 39.2
+  via_stack 9.255 39.05 $via1
+  rect met1 7.15 38.9 9.37 39.2
+  rect met1 6.85 37.3 7.15 39.95
+
+  # start from the inverter to the pull-down gates and down to the channel
+  rect met1 5.8 40.35 6.72 40.65
+  rect met1 5.8 36.7 6.1 40.65
+  rect met1 2.84 36.7 6.72 37.0
+  via_stack 3.0 36.85 $via1
+  rect met2 2.85 20.2 3.15 37.0
+  rect met1 2.84 30.5 11.48 30.8
+  via_stack 3.0 30.65 $via1
+  via_stack 3.0 20.375 $via1
+
+  # inverter nfet to the vss bar, with its own tap
+  rect met1 7.28 32.2 7.51 36.635
+  tap_strip psubdiff 7.9 36.4 8.3 37.3 y
+  rect met1 7.51 36.45 8.25 37.25
+
+  # well, tap and vdd bar from the left spine
+  rect nwell 5.9 37.95 12.6 42.3
+  tap_strip nsubdiff 6.2 41.6 12.3 42.0 x
+  rect met1 0.59 41.6 12.6 42.0
+  via_stack 0.75 41.8 $via1
+  rect met1 11.43 40.695 11.66 41.6
+  rect met1 7.28 40.705 7.51 41.6
+
+  # off_gate pull-down in the channel, on start, source up to the vss spine on li
+  device xstart_off sky130_fd_pr__nfet_01v8 22.9 20.85 w 0.42 l 1 guard 0 topc 0
+  rect met2 22.13 20.84 22.27 22.3
+  via_stack 22.25 21.0 $via1
+  rect li 23.46 21.2 23.63 24.4
+  rect mcon 23.46 24.115 23.63 24.285
+
   # vdd to the plates from the rail
   rect met1 13.2 43.2 29.85 44.5
   foreach {x1 x2 y} {13.3 14.3 43.53 28.2 29.8 43.53} {

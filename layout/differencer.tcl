@@ -184,6 +184,13 @@ proc draw_differencer {} {
   rect via1 34.67 25.22 34.93 25.48
   rect met1 34.64 25.19 34.96 25.51
 
+  # power-up pull-down in the channel, on start, source up to the vss spine on li
+  device xstart sky130_fd_pr__nfet_01v8 35.55 20.85 w 0.42 l 1 guard 0 topc 0
+  rect met2 34.65 20.84 34.95 22.9
+  via_stack 34.85 21.0 {met1 0.16 met2 0.16 via1 0.13}
+  rect li 36.11 21.2 36.28 24.4
+  rect mcon 36.11 24.115 36.28 24.285
+
   # sink body tap
   rect psubdiff 30.13 26.45 30.45 27.3
   rect psubdiffcont 30.205 26.6 30.375 26.77

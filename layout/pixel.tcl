@@ -61,6 +61,9 @@ foreach {net y x edge} $biases {
   }
 }
 
+# start line under the bias tracks, from the comparators' riser to both channel pull-downs
+rect met1 2.84 20.2 36.03 20.55
+
 # requests and acknowledge from the latch's right edge to their column lines
 foreach {net y} {ack 31.6 req_off 35.75 req_on 40.2} {
   set column [dict get $columns $net]

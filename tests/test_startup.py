@@ -24,7 +24,7 @@ def test_spice_number_refuses_a_unit():
 @pytest.mark.parametrize("bench", ["startup", "startup_threshold"])
 def test_decks_hold_the_reset_timing(bench):
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
-    assert startup.deck_parameter(deck, "t_hold") == pytest.approx(80e-6)
+    assert startup.deck_parameter(deck, "t_hold") == pytest.approx(100e-6)
     assert startup.deck_parameter(deck, "t_ramp") > 0
 
 
@@ -55,7 +55,7 @@ class FakeTrials:
         self.steps = []
 
     def parameter(self, name):
-        return {"t_ramp": 10e-6, "t_hold": 80e-6}[name]
+        return {"t_ramp": 10e-6, "t_hold": 100e-6}[name]
 
     def run(self, name, **fields):
         polarity = "on" if fields["CONTRAST"] > 0 else "off"
@@ -88,12 +88,12 @@ def test_armed_time_is_the_later_polarity(capsys, on, off):
     trials = FakeTrials(armed={"on": on, "off": off})
     startup.startup(trials, 1.8)
     values = printed(capsys)
-    step = (startup.ARMED_TOP - (10e-6 * 1.62 / 1.8 + 80e-6)) / 2 ** startup.ARMED_TRIALS
+    step = (startup.ARMED_TOP - (10e-6 * 1.62 / 1.8 + 100e-6)) / 2 ** startup.ARMED_TRIALS
     assert values["armed_on_us"] * 1e-6 == pytest.approx(on, abs=step)
     assert values["armed_off_us"] * 1e-6 == pytest.approx(off, abs=step)
     assert values["settle_us"] * 1e-6 == pytest.approx(max(on, off), abs=step)
     assert values["settle_us"] * 1e-6 >= max(on, off)
-    assert min(trials.steps) >= 10e-6 * 1.62 / 1.8 + 80e-6
+    assert min(trials.steps) >= 10e-6 * 1.62 / 1.8 + 100e-6
 
 
 def test_armed_search_fails_when_no_step_fires():

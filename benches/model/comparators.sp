@@ -13,7 +13,7 @@ xcolumn pr_bias sf_bias diff_bias on_bias off_bias 0 column
 vdiff_source vdiff_drive 0 pwl(0 {vrest} {t_step} {vrest} {t_step+10n} {vtarget})
 rdiff vdiff_drive vdiff 100k
 
-xcomp vdiff on off on_bias off_bias vdd 0 comparators
+xcomp vdiff on off start on_bias off_bias vdd 0 comparators
 xload_comp xcomp.on_stage xcomp.off_stage xcomp.on_mid xcomp.on_gate xcomp.off_gate on off vdd 0 comparators_loads
 
 * the latch, cleared by ack and then armed, with its column loads

@@ -18,9 +18,9 @@ vreset_b reset_b 0 pwl(0 0 {t_release} 0 {t_release+200p} {vdd})
 
 * the differencer has a supply of its own, which reads its load and reference currents
 vdiff_supply vdd_diff 0 {vdd}
-xdiff vsf vdiff reset reset_b diff_bias vdd_diff 0 differencer
+xdiff vsf vdiff reset reset_b start diff_bias vdd_diff 0 differencer
 xload_diff vsf xdiff.vx vdiff xdiff.load_gate vdd_diff 0 differencer_loads
-xcomp vdiff on off on_bias off_bias vdd 0 comparators
+xcomp vdiff on off start on_bias off_bias vdd 0 comparators
 xload_comp xcomp.on_stage xcomp.off_stage xcomp.on_mid xcomp.on_gate xcomp.off_gate on off vdd 0 comparators_loads
 
 .control

@@ -15,9 +15,9 @@ vsf_source vsf_drive 0 {vsf0}
 rsf vsf_drive vsf 10k
 vreset reset 0 pwl(0 {vdd} {t_release} {vdd} {t_release+200p} 0)
 vreset_b reset_b 0 pwl(0 0 {t_release} 0 {t_release+200p} {vdd})
-xdiff vsf vdiff reset reset_b diff_bias vdd 0 differencer
+xdiff vsf vdiff reset reset_b start diff_bias vdd 0 differencer
 xload_diff vsf xdiff.vx vdiff xdiff.load_gate vdd 0 differencer_loads
-xcomp vdiff on off on_bias off_bias vdd 0 comparators
+xcomp vdiff on off start on_bias off_bias vdd 0 comparators
 xload_comp xcomp.on_stage xcomp.off_stage xcomp.on_mid xcomp.on_gate xcomp.off_gate on off vdd 0 comparators_loads
 
 * a known current into vx, so that the drift it adds gives the feedback capacitance

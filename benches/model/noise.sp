@@ -26,9 +26,9 @@ xload_follower vsf 0 follower_loads
 * the differencer held in reset loads vsf with C1, as the noise bench does
 vreset reset 0 {vdd}
 vreset_b reset_b 0 0
-xdiff vsf vdiff reset reset_b diff_bias vdd 0 differencer
+xdiff vsf vdiff reset reset_b start diff_bias vdd 0 differencer
 xload_diff vsf xdiff.vx vdiff xdiff.load_gate vdd 0 differencer_loads
-xcomp vdiff on off on_bias off_bias vdd 0 comparators
+xcomp vdiff on off start on_bias off_bias vdd 0 comparators
 xload_comp xcomp.on_stage xcomp.off_stage xcomp.on_mid xcomp.on_gate xcomp.off_gate on off vdd 0 comparators_loads
 
 .control
