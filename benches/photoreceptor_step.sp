@@ -3,7 +3,7 @@
 .include fixture.sp
 
 .param iph0=10n iph1=10.5n
-.param t_release=5u t_step=10u
+.param t_release=5u t_step=30u
 
 vsupply vdd 0 {vdd}
 xcolumn pr_bias sf_bias diff_bias on_bias off_bias 0 column
@@ -24,18 +24,21 @@ let vfe_v = v(xdut.vfe)
 let vsf_v = v(xdut.vsf)
 print vfe_v vsf_v
 
-tran 1n 16u 0 10n
+* The release of ack moves vfe for some 20 us, so the step waits 25 us after it.
+tran 1n 36u 0 10n
 meas tran supply avg v(vdd) from=0 to=5u
-meas tran vfe_before avg v(xdut.vfe) from=9.5u to=10u
-meas tran vfe_peak max v(xdut.vfe) from=10u to=16u
-meas tran vfe_late avg v(xdut.vfe) from=14.5u to=15u
-meas tran vfe_final avg v(xdut.vfe) from=15.5u to=16u
-meas tran peak_on max v(req_on) from=6u to=16u
-meas tran peak_off max v(req_off) from=6u to=16u
+meas tran vfe_early avg v(xdut.vfe) from=24.5u to=25u
+meas tran vfe_before avg v(xdut.vfe) from=29.5u to=30u
+meas tran vfe_peak max v(xdut.vfe) from=30u to=36u
+meas tran vfe_late avg v(xdut.vfe) from=34.5u to=35u
+meas tran vfe_final avg v(xdut.vfe) from=35.5u to=36u
+meas tran peak_on max v(req_on) from=6u to=36u
+meas tran peak_off max v(req_off) from=6u to=36u
 
-* A step counts only when the pixel stayed armed, vfe rose by a sensible amount and
-* is flat at the end.
+* A step counts only when the pixel stayed armed, vfe was flat before the step, rose by
+* a sensible amount and is flat at the end.
 let step = vfe_final - vfe_before
+let settling = abs(vfe_before - vfe_early)
 let drift = abs(vfe_final - vfe_late)
 if peak_on gt supply / 2 or peak_off gt supply / 2
   echo "Error: the pixel fired on a 5 % step"
@@ -43,8 +46,8 @@ else
   if step lt 0.3m
     echo "Error: vfe moved by $&step V, not a light step"
   else
-    if drift gt 0.02 * step
-      echo "Error: vfe still drifting by $&drift V at the end"
+    if settling gt 0.02 * step or drift gt 0.02 * step
+      echo "Error: vfe drifting by $&settling V before the step or $&drift V at the end"
     else
       let overshoot_pct = 100 * (vfe_peak - vfe_final) / step
       print overshoot_pct

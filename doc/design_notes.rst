@@ -435,3 +435,14 @@ held 100 us after vdd reaches 1.62 V. With rst released 10 us after the ramp, th
 falls after the last release at ff and the first ON threshold reads 56%. The path adds
 about 2.2 fF of wiring to on_gate's other nodes, 5.7 fF in all against its 512 fF hold,
 and the ripple rows hold on the extracted pixel.
+
+Photoreceptor step taken while vfe still moved from the release
+---------------------------------------------------------------
+
+The photoreceptor step bench stepped the light 5 us after ack fell, while vfe still rose
+from the release (36 uV between 10 us and 15 us after it at tt, against a 2.2 mV step), so
+the level before the step read low and the overshoot about a third of its value (3.9%
+against 11.5% at tt). The step now comes 25 us after the release, and the bench fails when vfe moves by
+more than 2% of the step in the 5 us before it. With the step 15 us after the release vfe
+still moved 49 uV at ff, 2.3% of the step.
+
