@@ -517,6 +517,14 @@ def gather_inputs(root):
     return runs, budget_terms, budget, place, parameter_paths, parameters, fields
 
 
+def deck_value(path, name, root):
+    """One .param of a deck as a number."""
+    parameters = deck_parameters(path, root)
+    if name not in parameters:
+        raise DatasheetError(f"{path}: no .param {name}")
+    return parse_number(parameters[name])
+
+
 def gather(root):
     """Everything the datasheet shows, read and checked before any file is written."""
     import numpy
@@ -555,7 +563,9 @@ def gather(root):
     return {"root": root, "runs": runs, "pixel": pixel, "drawn": drawn, "corners": corners,
             "budget_terms": budget_terms, "budget": budget, "place": place, "parameter_paths": parameter_paths,
             "parameters": parameters, "fields": fields, "sweeps": sweeps, "biases": fixture_biases(root),
-            "latency_deck": deck_parameters("benches/latency.sp", root), "area": area, "ripple": columns,
+            "latency_deck": deck_parameters("benches/latency.sp", root),
+            "startup_hold_us": deck_value("benches/startup.sp", "t_hold", root) * 1e6, "area": area,
+            "ripple": columns,
             "rest": rest, "leak": leak, "leak_limits": leak_limits, "errors": errors}
 
 
@@ -608,7 +618,8 @@ def write(root):
     add("The bias pins, ack, req_on and req_off run as vertical met2 column lines through the cell. In the "
         "testbenches each bias comes from a diode-connected nfet_01v8 of the pixel's sink size carrying the "
         "current above, with 5 fF of column wire. req_on, req_off and ack see 50 fF of column wire, and ack is "
-        "driven through 1 kohm with 200 ps edges.\n")
+        "driven through 1 kohm with 200 ps edges. The photodiode on pd is the kit junction "
+        "sky130_fd_pr__photodiode, 10 um by 10 um, with the photocurrent and dark current as sources.\n")
 
     # operating conditions
     add(section("Operating conditions"))
@@ -624,7 +635,17 @@ def write(root):
         ["Photocurrent, on top of the dark current", "0.02", "", "10", "nA"],
         ["Supply ripple, square, 1 MHz, 1 ns edges, behind 10 ohm", "", "", "50", "mV peak to peak"],
         ["Reset hold after a request falls (ack high)", "12", "", "", "us"],
+        ["Reset (rst) hold at power-up, after vdd reaches 1.62 V", number(data["startup_hold_us"]), "", "", "us"],
     ], [46, 12, 12, 12, 18]))
+    add("Every figure holds for the benches' photodiode, the kit junction sky130_fd_pr__photodiode of 10 um by "
+        "10 um. A larger photodiode adds capacitance inside the photoreceptor's loop and lowers its phase margin "
+        "at high light, and no larger photodiode has been run.\n")
+    add("At power-up every regenerated pfet gate rises with vdd through its hold, and a start-up path pulls the "
+        "comparator and differencer load gates down while a copy of the ON load's diode carries less than half "
+        "its sink current. The photoreceptor then settles at the light's own pace, so rst must stay high for the "
+        "hold above after vdd reaches 1.62 V, and the readout logic holds ack 12 us more. The hold was found with "
+        "the start-up benches at 100 pA. At lower light the photoreceptor settles more slowly and the hold "
+        "grows, which has not been run.\n")
     add("The sign-off runs every row at the three corners below. The passives take the corner named, and the "
         "bench photodiode's dark current source adds to the kit junction's own current.\n")
     add(list_table(["Corner", "Devices", "Resistors and MIM", "vdd (V)", "Temperature (C)", "Dark current source (A)"],

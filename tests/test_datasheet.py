@@ -46,6 +46,18 @@ def test_spice_text_round_trip():
     assert runs.parse_number(runs.spice_text(2 * runs.parse_number("500p"))) == pytest.approx(1e-9)
 
 
+def test_deck_value_reads_a_parameter():
+    assert datasheet.deck_value("tests/cases/datasheet_deck.sp", "t_hold", ROOT) == pytest.approx(100e-6)
+    assert datasheet.deck_value("tests/cases/datasheet_deck.sp", "t_ramp", ROOT) == pytest.approx(10e-6)
+
+
+@pytest.mark.parametrize("path, name", [("tests/cases/datasheet_deck.sp", "t_step"),
+                                        ("tests/cases/no_such_deck.sp", "t_hold")])
+def test_deck_value_missing_fails(path, name):
+    with pytest.raises(DatasheetError):
+        datasheet.deck_value(path, name, ROOT)
+
+
 def test_places():
     assert runs.parse_where("tt") == ("tt", {}, "")
     assert runs.parse_where("ss, sigma of 30 samples") == ("ss", {}, "sigma of 30 samples")

@@ -24,36 +24,40 @@ capacitor, so the currents follow the supply's edges.
 ## Results
 
 Two runs made the figures of the pixel below. The extracted figures come from
-`signoff run signoff/pixel.toml` of 2026-12-21 (SIGNOFF PASS, 33 of 33 rows, the three
+`signoff run signoff/pixel.toml` of 2026-12-21 (SIGNOFF PASS, 38 of 38 rows, the three
 planted faults caught), in which every bench of the whole pixel simulates the drawn pixel's
 extraction (Magic, capacitance only) and the block benches simulate the block schematics
 with the wire loads of benches/loads.sp; the mismatch rows take 30 fixed-seed samples a
 corner. The schematic figures come from
-`signoff sim signoff/pixel.toml BENCH --corner tt,ss,ff --schematic` of 2026-12-20
-(`--samples 30` for the threshold search), where the whole pixel is the block schematics, which carry no wire
+`signoff sim signoff/pixel.toml BENCH --corner tt,ss,ff --schematic` of 2026-12-21
+(30 samples a corner for the threshold search), where the whole pixel is the block schematics, which carry no wire
 loads since the layout brings its own. Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff
 (1.98 V, 85 C). Each cell gives tt / ss / ff.
 
 | Row | Limit | Schematic | Extracted |
 |---|---|---|---|
-| ON threshold, noise-free | 15% to 25% at tt, 10% to 35% | 19.4 / 18.7 / 21.2% | 18.6 / 17.8 / 20.3% |
+| ON threshold, noise-free | 15% to 25% at tt, 10% to 35% | 19.4 / 18.7 / 21.2% | 18.7 / 17.8 / 20.4% |
 | OFF threshold, noise-free | 15% to 25% at tt, 10% to 35% | 19.9 / 20.3 / 20.6% | 21.0 / 21.3 / 21.8% |
-| ON threshold mismatch sigma | 5% or less (stretch 3%) | 1.62 / 2.10 / 1.58% | 1.50 / 1.67 / 1.52% |
-| OFF threshold mismatch sigma | 5% or less (stretch 3%) | 1.23 / 1.47 / 1.16% | 1.19 / 1.42 / 1.13% |
-| Latency, 1 nA to 2 nA | 20 us or less | 5.59 / 5.44 / 5.81 us | 8.31 / 7.90 / 8.86 us |
-| Latency, 20 pA to 40 pA (stretch) | 500 us or less | 20.9 / 20.5 / 31.5 us | 26.0 / 25.1 / 39.6 us |
+| ON threshold mismatch sigma | 5% or less (stretch 3%) | 1.82 / 2.05 / 1.80% | 1.53 / 1.72 / 1.51% |
+| OFF threshold mismatch sigma | 5% or less (stretch 3%) | 1.18 / 1.42 / 1.11% | 1.17 / 1.43 / 1.10% |
+| Latency, 1 nA to 2 nA | 20 us or less | 5.59 / 5.44 / 5.81 us | 8.34 / 7.93 / 8.89 us |
+| Latency, 20 pA to 40 pA (stretch) | 500 us or less | 20.9 / 20.5 / 31.4 us | 26.1 / 25.1 / 39.7 us |
 | Ripple, events in 200 us at 100 pA | 0 | 0 / 0 / 0 | 0 / 0 / 0 |
-| Ripple, differencer excursion / threshold | 50% or less | 6.4 / 6.4 / 6.7% | 12.8 / 14.1 / 11.0% |
+| Ripple, differencer excursion / threshold | 50% or less | 6.4 / 6.4 / 6.6% | 12.6 / 13.8 / 10.8% |
 | Noise at vsf, 10 Hz to 1 MHz, 100 pA (.noise estimate) | 2 mV rms or less | 0.74 / 0.60 / 0.85 mV | 0.69 / 0.57 / 0.78 mV |
-| Static power at 100 pA | 250 nW or less at tt | 132.9 nW at tt | 132.7 nW at tt |
-| Static power at 100 pA, every corner (project row) | 250 nW or less | 132.9 / 115.9 / 149.4 nW | 132.7 / 115.7 / 149.1 nW |
+| Static power at 100 pA | 250 nW or less at tt | 134.7 nW at tt | 134.5 nW at tt |
+| Static power at 100 pA, every corner (project row) | 250 nW or less | 134.7 / 117.5 / 151.4 nW | 134.5 / 117.3 / 151.2 nW |
 | Function, typical steps (errors) | 0 | 0 at tt | 0 at tt |
 | Function, corner steps (errors) | 0 | 0 / 0 / 0 | 0 / 0 / 0 |
-| Photoreceptor overshoot, 10 nA to 10.5 nA | 20% or less | 11.9 / 10.3 / 13.5% | 3.9 / 3.9 / 4.0% |
-| Differencer overshoot, small step (block run) | 20% or less | 0.003 / 0.004 / 0.014% | the same block run |
-| Start-up to an armed pixel at 100 pA | 200 us or less | 103 / 136 / 82 us | 108 / 145 / 86 us |
-| Leak events at 100 pA (project rows) | 1 Hz at tt, 50 Hz (stretch 10 Hz) | 0.05 / 0.00 / 4.8 Hz | 0.06 / 0.00 / 6.4 Hz |
-| Step left at vdiff by the release (project row) | 7.4 mV or less | 3.4 / 1.6 / 4.8 mV | 2.7 / 1.4 / 3.9 mV |
+| Photoreceptor overshoot, 10 nA to 10.5 nA | 20% or less | 11.9 / 10.3 / 13.5% | 11.5 / 10.0 / 12.9% |
+| Differencer overshoot, small step (block run) | 20% or less | 0.004 / 0.004 / 0.014% | the same block run |
+| Start-up to an armed pixel at 100 pA, rst held 100 us after vdd reaches 1.62 V | 200 us or less | 121.5 / 122.5 / 120.7 us | 121.5 / 122.5 / 120.7 us |
+| First ON threshold after power-up, 100 pA, the same hold (project rows) | 15% to 25% at tt, 10% to 35% | 21.9 / 22.4 / 31.6% | 21.1 / 21.4 / 30.6% |
+| First OFF threshold after power-up, 100 pA, the same hold (project rows) | 15% to 25% at tt, 10% to 35% | 21.9 / 23.4 / 30.4% | 23.1 / 24.6 / 32.1% |
+| First ON / OFF threshold, rst released 10 us after a 1 us ramp (stretch) | 10% to 35% | 21.1 / 22.9 / 64% (no trial fired up to the top), 22.4 / 23.1 / 8.4% | 18.4 / 19.9 / 56.4%, 24.9 / 25.6 / 15.4% |
+| Requests between the last release and the step, those searches (project row) | 0 | 0 / 0 / 0 | 0 / 0 / 0 |
+| Leak events at 100 pA (project rows) | 1 Hz at tt, 50 Hz (stretch 10 Hz) | 0.05 / 0.00 / 4.8 Hz | 0.05 / 0.00 / 6.4 Hz |
+| Step left at vdiff by the release (project row) | 7.4 mV or less | 3.4 / 1.6 / 4.8 mV | 2.6 / 1.3 / 3.8 mV |
 | Latch set in every firing trial, 90 samples (project row) | 0 misses | 0 | 0 |
 | Back-end block run errors (project row) | 0 | 0 / 0 / 0 | the same block run |
 
@@ -63,8 +67,8 @@ corner, against the drawn pixel's extraction for the same step.
 
 | Row | Limit | Source | Figure |
 |---|---|---|---|
-| Model latency against the transistors, 100 pA to 200 pA | 20% or less | model against extracted | 3.7 / 5.1 / 2.9% |
-| Model latency against the transistors, 1 nA to 2 nA | 20% or less | model against extracted | 0.11 / 1.32 / 0.17% |
+| Model latency against the transistors, 100 pA to 200 pA | 20% or less | model against extracted | 4.0 / 5.3 / 3.3% |
+| Model latency against the transistors, 1 nA to 2 nA | 20% or less | model against extracted | 0.28 / 0.94 / 0.66% |
 | Readout logic bench failures (400 random events) | 0 | logic, Icarus | 0 |
 | Readout logic outputs unknown after reset | 0 | logic, Icarus | 0 |
 | Worst setup slack, slow / fast corner, 5% derate | 0 ns or more | routed logic, OpenROAD | 7.68 / 9.23 ns |
@@ -77,10 +81,39 @@ vdiff from 300 us to 600 us after a release at steady light, taken with gmin at 
 The extraction counts the diffusion on vx about 1.5 times, because Magic gives a device
 whose two ends share a net the whole of that net's diffusion on one end, so the
 extracted leak figure overstates the drawn junctions' current. The threshold rows are
-defined at 1 nA. At 10 nA the ON threshold reads 15.0% at tt and 13.7% at ss, and at 100 pA
-and ff 30.6%, where the kit photodiode's own current sits on top of the light (the
-threshold sweep on the extracted pixel, `make datasheet-sweeps` of 2026-12-20). The datasheet (doc/datasheet.rst) holds the
+defined at 1 nA. At 10 nA the ON threshold reads 15.0% at tt and 13.8% at ss, and at 100 pA
+and ff 30.7%, where the kit photodiode's own current sits on top of the light (the
+threshold sweep on the extracted pixel, `make datasheet-sweeps` of 2026-12-21). The datasheet (doc/datasheet.rst) holds the
 sweeps against photocurrent, the model's parameters and the error budget.
+
+## Power-up
+
+Every regenerated pfet gate is held to vdd by its MIM capacitor, so at power-up it rises
+with the supply, and its sink alone would bring it down in up to some hundreds of
+microseconds (1.69 nA into 512 fF for the ON load). A start-up path in the comparators
+compares a copy of the ON load's diode with half the ON sink current. While the copy
+carries less, it pulls the ON and OFF load gates and the differencer's load gate to vss,
+and each gate then returns to its level through its own diode. The photoreceptor's gate is
+left to its sink, because a gate pulled below its level would lift pd through M1, from
+where only the photocurrent brings it down. At 100 pA the photoreceptor then settles for
+tens of microseconds more, so rst must be held at least 100 us after vdd reaches 1.62 V
+before the readout logic's own 12 us hold releases the pixels.
+
+The start-up benches run the extracted pixel with the readout logic in the loop (its clock
+inside Icarus) and 100 pA of light. `startup` ramps vdd in 10 us and finds the armed time
+by bisection of the step time: the time after which a +50% and a -50% step both fire
+within 1.1 times the latency of a settled pixel, with no request between the last release
+of ack and the step. `startup_threshold` ramps vdd in 1 us and searches the first ON and
+OFF thresholds with a step 150 us after the ramp, once with the 100 us hold and once with
+rst released 10 us after the ramp. The table above gives their figures. With the hold,
+the first thresholds agree with those of a settled pixel at 100 pA in the threshold sweep
+(21.1 / 21.3 / 30.7% ON and 23.1 / 24.6 / 32.1% OFF) within the searches' 0.25%
+resolution. With the early release the photoreceptor still falls after the pixel's last
+event at ff, so the stored level sits near the OFF trip. Holds of 40, 60, 80 and 150 us
+were run by hand on the extracted pixel with the same searches (10 trials, step at 200 us,
+2026-12-21): 80 us came within 0.6% of 150 us at every corner, 60 us was up to 7.4% away at
+ss, and 40 us left OFF at 0.5% at tt. At lower light the photoreceptor settles more slowly
+and the hold grows, which has not been run.
 
 ## Layout
 
@@ -96,11 +129,13 @@ differencer and comparators across the top. M6 and the ten comparator input unit
 one row, in one orientation, under the top of the array. vdd and vss run on met1 at the
 top and bottom edges, and the five bias lines, ack, req_on and req_off run as met2 column
 lines at the right edge, under the differencer's hold, whose bottom plate is vdd. No
-digital or column line runs under C1, C2 or C_C.
+digital or column line runs under C1, C2 or C_C. The start-up path's copy, sinks and
+inverter stand under the ON hold, and the pull-downs of off_gate and of the differencer's
+load gate in the channel below the bias lines, joined by the start line on met1.
 
 `signoff run signoff/pixel_layout.toml` (the same day) passes DRC (KLayout's deck and
 Magic's full rules), LVS (Magic and netgen) and extraction, gives pixel.area_um2 = 2025,
-and holds the drawn pixel's latency to 8.31 / 7.90 / 8.86 us (tt / ss / ff) against 20 us.
+and holds the drawn pixel's latency to 8.34 / 7.93 / 8.89 us (tt / ss / ff) against 20 us.
 The planted layout fault, a strap that misses two C1 units, is caught by LVS. The largest
 extracted coupling from one digital net (req_on, req_off, ack, ack_b, reset, reset_b) is
 0 fF to pd, 0.014 fF to vsf, 0.037 fF to vdiff and 0.057 fF to vx, against 0.03 fF to pd
@@ -110,7 +145,7 @@ own gate, which stands between its two vx contacts at the least spacing, and it 
 
 ## Crossings
 
-`make crossings` (run on 2026-12-20, outside CI) runs each block's shortest benches once at
+`make crossings` (run on 2026-12-21, outside CI) runs each block's shortest benches once at
 the crossings of the corners, with the same 50 ns maximum step and options as CI: ff
 devices at 85 C on 1.62 V, ss devices at -40 C on 1.98 V, and ss and ff devices at their
 own supply and temperature with the opposite resistor and MIM corner
@@ -122,16 +157,18 @@ typical power and leak rows) do not apply there, although the run prints them.
 | Figure | ff, 1.62 V | ss, 1.98 V | ss, low R and C | ff, high R and C |
 |---|---|---|---|---|
 | ON / OFF threshold | 20.5 / 21.7% | 17.8 / 21.6% | 17.5 / 21.7% | 20.6 / 21.5% |
-| Latency, 1 nA to 2 nA | 8.71 us | 8.08 us | 7.27 us | 9.69 us |
-| Ripple events, excursion | 0, 10.6% | 0, 14.5% | 0, 15.8% | 0, 9.4% |
+| Latency, 1 nA to 2 nA | 8.74 us | 8.11 us | 7.30 us | 9.72 us |
+| Ripple events, excursion | 0, 10.5% | 0, 14.3% | 0, 15.5% | 0, 9.3% |
 | Noise at vsf | 0.78 mV | 0.57 mV | 0.67 mV | 0.67 mV |
-| Static power | 119 nW | 146 nW | 116 nW | 149 nW |
+| Static power | 121 nW | 148 nW | 117 nW | 151 nW |
 | Function errors | 0 | 0 | 0 | 0 |
-| Photoreceptor / differencer overshoot | 5.3 / 0.02% | 3.1 / 0.002% | 8.2 / 0.001% | 0.6 / 0.02% |
-| Start-up | 88 us | 139 us | 116 us | 157 us |
+| Photoreceptor / differencer overshoot | 12.7 / 0.02% | 10.3 / 0.002% | 13.9 / 0.001% | 9.2 / 0.02% |
+| Start-up, rst held 100 us after vdd reaches 1.62 V | 122.5 us | 120.7 us | 122.5 us | 120.7 us |
+| First ON / OFF threshold after power-up, the same hold | 30.9 / 31.9% | 21.4 / 24.9% | 21.1 / 24.9% | 31.1 / 31.6% |
+| The same, rst released 10 us after the ramp (stretch) | 54.9 / 16.1% | 19.9 / 25.6% | 18.9 / 26.4% | 57.6 / 14.4% |
 | Back-end block run errors | 0 | 0 | 0 | 0 |
 | Leak events at 100 pA | 6.5 Hz | 0 Hz | 0.003 Hz | 4.7 Hz |
-| Release step at vdiff | 2.8 mV | 2.5 mV | 2.1 mV | 3.1 mV |
+| Release step at vdiff | 2.7 mV | 2.4 mV | 2.0 mV | 3.0 mV |
 
 ## Threshold error budget
 
@@ -150,24 +187,24 @@ closed-loop gain. Its band runs far past the differencer's closed-loop band of a
 with the corner's nominal threshold C and the swing V from the armed level to the trip,
 as dC = |(1 + C) ln(1 + C)| dV / V.
 
-One run of 2026-12-20 to 2026-12-21 (65 minutes on two cores) made the table, set beside
-the whole sign-off of 2026-12-21. Each cell gives tt / ss / ff, one sigma in contrast.
+The commands of `make budget`, run on 2026-12-21 with three cores for the mismatch run
+(64 minutes, beside other runs), made the table, set beside the whole sign-off of the same
+day. Each cell gives tt / ss / ff, one sigma in contrast.
 
 | Term | ON | OFF |
 |---|---|---|
-| Comparator offset (schematic block run) | 2.23 / 2.50 / 2.18% | 1.17 / 1.40 / 1.09% |
-| Reset charge injection (schematic block run) | 0.20 / 0.21 / 0.18% | 0.15 / 0.16 / 0.13% |
-| Capacitor ratio (schematic block run) | 0.23 / 0.23 / 0.28% | 0.21 / 0.22 / 0.24% |
-| Noise (.noise estimate, extracted vsf and schematic vx) | 2.64 / 2.48 / 2.83% | 1.97 / 1.89 / 2.04% |
-| Mismatch terms, root sum square | 2.25 / 2.52 / 2.21% | 1.19 / 1.43 / 1.13% |
-| All four terms, root sum square | 3.47 / 3.54 / 3.59% | 2.30 / 2.37 / 2.33% |
-| Measured sigma (extracted, whole sign-off) | 1.50 / 1.67 / 1.52% | 1.19 / 1.42 / 1.13% |
+| Comparator offset (schematic block run) | 1.86 / 2.13 / 1.78% | 1.14 / 1.38 / 1.08% |
+| Reset charge injection (schematic block run) | 0.17 / 0.18 / 0.16% | 0.13 / 0.14 / 0.11% |
+| Capacitor ratio (schematic block run) | 0.21 / 0.22 / 0.25% | 0.20 / 0.21 / 0.21% |
+| Noise (.noise estimate, extracted vsf and schematic vx) | 2.65 / 2.48 / 2.84% | 1.97 / 1.89 / 2.04% |
+| Mismatch terms, root sum square | 1.88 / 2.14 / 1.81% | 1.17 / 1.40 / 1.10% |
+| All four terms, root sum square | 3.25 / 3.28 / 3.37% | 2.29 / 2.36 / 2.32% |
+| Measured sigma (extracted, whole sign-off) | 1.53 / 1.72 / 1.51% | 1.17 / 1.43 / 1.10% |
 
 The measured sigma comes from transients, in which the devices make no noise, so it
-compares with the mismatch terms alone. For OFF the two agree within 0.01%. The block run's
-ON offset reads 1.5 times the whole pixel's, 10.4 mV against 7.0 mV at vdiff at tt. All
-three corners draw the same seeds, so they are one draw, and a second draw at tt (seed 7)
-gave 7.4 mV, or 1.61% ON and 1.11% OFF for the mismatch terms. The comparator offset is the
+compares with the mismatch terms alone. For OFF the two agree within 0.03%. The block run's
+ON offset reads 1.2 times the whole pixel's, 8.7 mV against 7.1 mV at vdiff at tt. All
+three corners draw the same seeds, so they are one draw. The comparator offset is the
 largest mismatch term at every corner. The terms leave out the photoreceptor's and
 follower's gain spread, which the measured sigma holds.
 
@@ -178,7 +215,8 @@ reset for the refractory period (never less than 12 us), and offers each event's
 and a 16-bit timestamp (1 us ticks) on a valid-ready output; doc/readout_logic.rst is its
 reference page. logic_bench drives it with 400 seeded random events against a reference
 model, with back-pressure on event_ready and the timestamp's wrap, and logic_reset counts
-outputs left unknown after reset in Icarus.
+outputs left unknown after reset in Icarus. At power-up rst must stay high for at least
+100 us after vdd reaches 1.62 V, as the section on power-up explains.
 
 The logic goes through the stock OpenROAD flow for sky130hd (`make flow`, or the bench
 flow) at 50 MHz with a 5% timing derate, early and late. The flow repairs timing with the
@@ -238,7 +276,11 @@ the packages it uses, builds the logic and the layout and runs the whole check.
 
 Each bias is made in the benches by a diode-connected nfet_01v8 of the pixel's sink size
 carrying the set current, with 5 fF of column wire. req and ack see 50 fF of column wire,
-and ack is driven through 1 kohm with 200 ps edges.
+and ack is driven through 1 kohm with 200 ps edges. The photodiode on pd is the benches' kit
+junction, sky130_fd_pr__photodiode of 10 um by 10 um, with the photocurrent and dark current
+as sources, and every figure holds for it. A larger photodiode adds capacitance inside the
+photoreceptor's loop and lowers its phase margin at high light, and no larger photodiode
+has been run.
 
 ## Files
 
@@ -246,8 +288,8 @@ and ack is driven through 1 kohm with 200 ps edges.
 |---|---|
 | cells/ | one SPICE subcircuit a block: photoreceptor, follower, differencer, comparators, latch, and the pixel that wires them |
 | layout/ | the Magic scripts: one a block, the pixel's own, their shared procedures, and the picture's generator |
-| logic/ | the readout logic (event_readout.sv: the handshake, the timestamp and the valid-ready event word) and its d_cosim wrapper |
-| benches/ | the ngspice decks of every row, the column fixture, the blocks' wire loads, the logic in the loop, the event counter, the coupling measurement, the readout logic's testbench and reset test with their Icarus runner, and the model's block decks (benches/model) |
+| logic/ | the readout logic (event_readout.sv: the handshake, the timestamp and the valid-ready event word) and its d_cosim wrappers, one clocked from the deck and one with its clock inside Icarus |
+| benches/ | the ngspice decks of every row, the column fixture, the blocks' wire loads, the logic in the loop, the event counter, the coupling measurement, the start-up benches' trial runner (startup.py), the readout logic's testbench and reset test with their Icarus runner, and the model's block decks (benches/model) |
 | model/ | the behavioural model: its equations, parameter file, block-run extraction, agreement bench and S-curve |
 | flow/ | the readout logic's OpenROAD flow: its configuration, constraints, run script and final timing script |
 | budget/ | the threshold error budget's script and its configuration, which adds the reset-noise deck to the pixel's |
