@@ -31,9 +31,16 @@ $(VENV)/bin/python:
 # readout logic for the ngspice benches
 logic: build/logic/event_readout_cosim.vvp build/logic/event_readout_cosim_clocked.vvp
 
-build/logic/%.vvp: logic/event_readout.sv logic/%.sv
+build/logic/event_readout_cosim.vvp: logic/event_readout.sv logic/event_readout_cosim.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ -s $* logic/$*.sv logic/event_readout.sv
+	iverilog -g2012 -o $@ -s event_readout_cosim logic/event_readout_cosim.sv logic/event_readout.sv
+
+# the same wrapper with its clock inside Icarus, for the start-up benches
+build/logic/event_readout_cosim_clocked.vvp: logic/event_readout.sv logic/event_readout_cosim.sv \
+		logic/event_readout_cosim_clocked.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s event_readout_cosim_clocked logic/event_readout_cosim_clocked.sv \
+	  logic/event_readout_cosim.sv logic/event_readout.sv
 
 test: logic
 	$(PYTHON) -m pytest -q tests
@@ -48,7 +55,7 @@ check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "CORNER=$(CORNER) is not a corner of this design: give one of $(CORNERS)" >&2; exit 2;; esac
 
-step: check-corner logic
+step: check-corner logic layout
 	@test -n "$(IPH0)" || { echo "IPH0 is not set: give the photocurrent before the step, for example IPH0=1n" >&2; exit 2; }
 	@test -n "$(IPH1)" || { echo "IPH1 is not set: give the photocurrent after the step, for example IPH1=2n" >&2; exit 2; }
 	@mkdir -p build
@@ -60,25 +67,25 @@ step: check-corner logic
 	  if [ -n "$$off" ]; then echo "$(CORNER), $(IPH0) to $(IPH1): OFF request $$off us after the step (transistors, extracted pixel)"; fi; \
 	  if [ -z "$$on$$off" ]; then cat build/step.log >&2; echo "make step: no event time was printed" >&2; exit 1; fi
 
-corners: logic
+corners: logic layout
 	$(SIGNOFF) sim $(CONFIG) $(TRANSISTOR_BENCHES) --corner tt,ss,ff --samples 0
 
 SEED ?=
-mismatch: logic
+mismatch: logic layout
 	@test -n "$(SEED)" || { echo "SEED is not set: give a seed for the mismatch draw, for example SEED=7" >&2; exit 2; }
 	$(SIGNOFF) sim $(CONFIG) threshold --corner tt,ss,ff --samples 30 --seed $(SEED)
 
-ripple: check-corner
+ripple: check-corner layout
 	$(SIGNOFF) sim $(CONFIG) ripple --corner $(CORNER)
 
-noise:
+noise: layout
 	$(SIGNOFF) sim $(CONFIG) noise --corner tt,ss,ff
 
 # the crossings of the corners, outside CI: fast and hot at low supply, slow and cold at
 # high supply, and each process with the opposite resistor and MIM corner. Every run is
 # kept in build/crossings; rows bound to tt alone are printed there too but do not apply.
 CROSSINGS := ff_1v62 ss_1v98 passives
-crossings: logic
+crossings: logic layout
 	@mkdir -p build/crossings
 	-$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ff --at vdd=1.62 --samples 0 > build/crossings/ff_1v62.log 2>&1
 	-$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ss --at vdd=1.98 --samples 0 > build/crossings/ss_1v98.log 2>&1
@@ -105,7 +112,7 @@ picture: layout
 CORNER ?= tt
 MODEL_RUN = build/signoff/pixel.sim.model/spec/model/$(CORNER)
 SIGNOFF_MODEL_RUN = build/signoff/pixel/spec/model/$(CORNER)
-model: check-corner venv
+model: check-corner venv layout
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 	@echo "parameters: $(MODEL_RUN)/parameters.json (block runs of the schematics)"
 

@@ -13,7 +13,7 @@ ainputs [rst req_on req_off hold_min] [rst_d req_on_d req_off_d hold_min_d] logi
 
 * logic
 * make logic builds the image with
-* iverilog -g2012 -o build/logic/event_readout_cosim_clocked.vvp -s event_readout_cosim_clocked logic/event_readout_cosim_clocked.sv logic/event_readout.sv
+* iverilog -g2012 -o build/logic/event_readout_cosim_clocked.vvp -s event_readout_cosim_clocked logic/event_readout_cosim_clocked.sv logic/event_readout_cosim.sv logic/event_readout.sv
 alogic [rst_d req_on_d req_off_d hold_min_d] [~ack_d] logic_cosim
 .model logic_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/event_readout_cosim_clocked.vvp"] delay=300p
 

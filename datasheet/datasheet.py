@@ -643,8 +643,9 @@ def write(root):
     add("At power-up every regenerated pfet gate rises with vdd through its hold, and a start-up path pulls the "
         "comparator and differencer load gates down while a copy of the ON load's diode carries less than half "
         "its sink current. The photoreceptor then settles at the light's own pace, so rst must stay high for the "
-        "hold above after vdd reaches 1.62 V, and the readout logic holds ack 12 us more. The hold was found with "
-        "the start-up benches at 100 pA. At lower light the photoreceptor settles more slowly and the hold "
+        "hold above after vdd reaches 1.62 V, and the readout logic holds ack 12 us more. The hold was chosen from "
+        "startup_threshold's searches on the extracted pixel at 100 pA with holds of 40 us to 150 us, run by hand "
+        "on 2026-12-21 (the README gives them). At lower light the photoreceptor settles more slowly and the hold "
         "grows, which has not been run.\n")
     add("The sign-off runs every row at the three corners below. The passives take the corner named, and the "
         "bench photodiode's dark current source adds to the kit junction's own current.\n")

@@ -434,7 +434,9 @@ pixel, a 40 us hold left the first thresholds at 55.7% ON and 0.5% OFF at tt, 60
 held 100 us after vdd reaches 1.62 V. With rst released 10 us after the ramp, the photoreceptor still
 falls after the last release at ff and the first ON threshold reads 56%. The path adds
 about 2.2 fF of wiring to on_gate's other nodes, 5.7 fF in all against its 512 fF hold,
-and the ripple rows hold on the extracted pixel.
+and the ripple rows hold on the extracted pixel. As first drawn, the start_sense riser ran
+0.37 um beside on_gate's for 9 um and added 1.06 fF to it; it now keeps about a micron
+away, which leaves 0.74 fF.
 
 Photoreceptor step taken while vfe still moved from the release
 ---------------------------------------------------------------
@@ -446,3 +448,12 @@ against 11.5% at tt). The step now comes 25 us after the release, and the bench 
 more than 2% of the step in the 5 us before it. With the step 15 us after the release vfe
 still moved 49 uV at ff, 2.3% of the step.
 
+
+Main job failed on a fresh clone
+--------------------------------
+
+``make step CORNER=tt IPH0=1n IPH1=2n`` in a fresh clone stopped with "there is no file
+build/layout/pixel.gds", because the step simulates the drawn pixel's extraction and the
+target built only the logic, while .ci/run built the layout before it. Every target that
+simulates the whole pixel now builds the layout, and .ci/run runs the main job and the
+tests first, with nothing built before them.
