@@ -317,3 +317,9 @@ Third round: the event word and the model
      - blocks
      - A start-up path, and a bench that steps the light.
      - startup, startup_threshold
+   * - 28
+     - The 100 us power-up hold was shown at 100 pA only. At 20 pA the first OFF
+       threshold falls to 10% or less.
+     - medium
+     - The documents give the hold at 100 pA only.
+     - none; runs by hand

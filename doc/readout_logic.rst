@@ -152,7 +152,8 @@ is lost. Every output is defined from the assertion of ``rst`` on.
 
 At power-up ``rst`` must stay high for at least 100 us after vdd reaches 1.62 V. The
 pixels' photoreceptors and regenerated biases settle in that time at 100 pA, so the level
-that each differencer stores when ``ack`` first falls is the settled one. The logic's own
+that each differencer stores when ``ack`` first falls is the settled one. At 20 pA 100 us
+is not enough, and no hold is given for light below 100 pA. The logic's own
 hold of H cycles is not enough on its own. The figure comes from the pixel's start-up
 benches (``startup`` and ``startup_threshold``), and the README gives their results.
 

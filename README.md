@@ -112,8 +112,9 @@ resolution. With the early release the photoreceptor still falls after the pixel
 event at ff, so the stored level sits near the OFF trip. Holds of 40, 60, 80 and 150 us
 were run by hand on the extracted pixel with the same searches (10 trials, step at 200 us,
 2026-12-21): 80 us came within 0.6% of 150 us at every corner, 60 us was up to 7.4% away at
-ss, and 40 us left OFF at 0.5% at tt. At lower light the photoreceptor settles more slowly
-and the hold grows, which has not been run.
+ss, and 40 us left OFF at 0.5% at tt. At lower light the photoreceptor settles more slowly.
+At 20 pA a 100 us hold fails: the first OFF threshold after power-up is far below that of
+a settled pixel until the pixel's first event. No hold is given for light below 100 pA.
 
 ## Layout
 
